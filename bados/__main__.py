@@ -1,0 +1,7 @@
+"""Entry point for python -m bados"""
+
+import sys
+
+from bados.cli import main
+
+sys.exit(main())

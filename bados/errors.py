@@ -1,0 +1,5 @@
+"""Errors"""
+
+
+class BadosError(Exception):
+    """An error that the user can act on; printed without a traceback."""

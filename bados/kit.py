@@ -1,0 +1,166 @@
+"""Process kit and devices"""
+
+import hashlib
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from bados.errors import BadosError
+
+KIT_NAME = "sky130A"
+LIBRARY = Path("libs.tech/combined/sky130.lib.spice")
+MODEL_PREFIX = "sky130_fd_pr__"
+LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "sampler.limits.toml"
+
+THIN_LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+THICK_LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.4, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+LAYOUT_FINGER_WIDTHS = (1.0, 2.0, 4.0, 8.0)
+MISMATCH_SIZES = ((2.0, 2.0), (4.0, 4.0), (8.0, 8.0), (16.0, 16.0))
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    min_length: float
+    min_width: float
+    supply: str
+    lengths: tuple
+    finger_widths: tuple = LAYOUT_FINGER_WIDTHS
+    vgs_step: float = 0.025
+    vds_step: float = 0.1
+    vsb: tuple = (0.0, 0.3, 0.6)
+    mismatch_sizes: tuple = MISMATCH_SIZES
+
+    @property
+    def model(self):
+        return MODEL_PREFIX + self.name
+
+    @property
+    def sign(self):
+        return 1.0 if self.polarity == "n" else -1.0
+
+
+# Device catalogue
+# The thick-oxide sweeps use coarser steps so that a table stays near 10 MB
+# over the wider 3.3 V range.
+DEVICES = {
+    device.name: device
+    for device in (
+        Device("nfet_01v8", "n", 0.15, 0.36, "vdd", THIN_LENGTHS),
+        Device("pfet_01v8", "p", 0.15, 0.42, "vdd", THIN_LENGTHS),
+        Device("nfet_01v8_lvt", "n", 0.15, 0.42, "vdd", THIN_LENGTHS),
+        Device("nfet_g5v0d10v5", "n", 0.5, 0.42, "vddh", THICK_LENGTHS, vgs_step=0.05, vds_step=0.15),
+        Device("pfet_g5v0d10v5", "p", 0.5, 0.42, "vddh", THICK_LENGTHS, vgs_step=0.05, vds_step=0.15),
+    )
+}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    supplies: dict = field(default_factory=dict)
+
+    def supply(self, device):
+        return self.supplies[device.supply]
+
+
+def device(name):
+    if name not in DEVICES:
+        raise BadosError(f"unknown device {name!r}; known devices: {', '.join(DEVICES)}")
+    return DEVICES[name]
+
+
+def load_corners(path=LIMITS_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise BadosError(f"corner file {path} is missing")
+    try:
+        with path.open("rb") as stream:
+            data = tomllib.load(stream)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BadosError(f"corner file {path} is not valid TOML: {error}") from None
+
+    corners = {}
+    for entry in data.get("corner", []):
+        try:
+            name = entry["name"]
+            params = entry.get("params", {})
+            supplies = {"vdd": float(entry["vdd"]), "vddh": float(params["vddh"])}
+            corners[name] = Corner(name, entry["process"], float(entry["temp"]), supplies)
+        except (KeyError, TypeError, ValueError) as error:
+            raise BadosError(f"corner entry {entry!r} in {path} lacks a field or value: {error}") from None
+    if not corners:
+        raise BadosError(f"corner file {path} has no [[corner]] entries")
+    return corners
+
+
+def corner(name, path=LIMITS_FILE):
+    corners = load_corners(path)
+    if name not in corners:
+        raise BadosError(f"unknown corner {name!r}; corners in {path}: {', '.join(corners)}")
+    return corners[name]
+
+
+class Kit:
+    def __init__(self, name=None):
+        name = KIT_NAME if name is None else name
+        if name != KIT_NAME:
+            raise BadosError(f"unknown kit {name!r}; this tool supports {KIT_NAME} only")
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise BadosError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+        self.name = name
+        self.library = Path(root) / name / LIBRARY
+        self._digests = {}
+        if not self.library.is_file():
+            raise BadosError(f"model library {self.library} is missing")
+
+    def sections(self):
+        text = self.library.read_text(errors="replace")
+        return re.findall(r"^\.lib\s+(\S+)\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+
+    def check_section(self, section):
+        if section not in self.sections():
+            raise BadosError(f"model library {self.library} has no section {section!r}")
+
+    def model_files(self, section):
+        """The library and every file that its section includes, in include order."""
+        self.check_section(section)
+        text = self.library.read_text(errors="replace")
+        body = re.search(
+            rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl",
+            text,
+            flags=re.MULTILINE | re.DOTALL | re.IGNORECASE,
+        ).group(1)
+        files = [self.library]
+        seen = {self.library.resolve()}
+        pending = [(line, self.library.parent) for line in body.splitlines()]
+        while pending:
+            line, folder = pending.pop(0)
+            match = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, flags=re.IGNORECASE)
+            if not match:
+                continue
+            path = (folder / match.group(1)).resolve()
+            if path in seen:
+                continue
+            if not path.is_file():
+                raise BadosError(f"model file {path}, included from section {section}, is missing")
+            seen.add(path)
+            files.append(path)
+            nested = path.read_text(errors="replace").splitlines()
+            pending = [(nested_line, path.parent) for nested_line in nested] + pending
+        return files
+
+    def model_digest(self, section):
+        if section not in self._digests:
+            digest = hashlib.sha256()
+            for path in self.model_files(section):
+                digest.update(str(path).encode())
+                digest.update(path.read_bytes())
+            self._digests[section] = digest.hexdigest()
+        return self._digests[section]

@@ -1,0 +1,457 @@
+"""Schematic and netlist"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from bados import sizes
+from bados.errors import BadosError
+
+# xschem release whose file format is written
+XSCHEM_VERSION = "3.4.7"
+KIT_SYMBOLS = "sky130A/libs.tech/xschem/sky130_fd_pr"
+KIT_RCFILE = "sky130A/libs.tech/xschem/xschemrc"
+MODEL_PREFIX = "sky130_fd_pr__"
+
+TERMINALS = ("drain", "gate", "source", "body")
+SYMBOL_PINS = {"drain": "D", "gate": "G", "source": "S", "body": "B"}
+SYMBOL_ATTRIBUTES = ("W", "L", "nf", "mult", "model", "spiceprefix")
+
+NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+
+# drawing grid, in xschem units
+PORT_PITCH = 40
+COLUMN_LEFT = 400
+COLUMN_PITCH = 480
+ROW_PITCH = 160
+LEAD = 20
+BODY_LEAD = 110
+
+# relative difference allowed between a netlist value and the sizes
+TOLERANCE = 1e-9
+
+
+def add_parser(subparsers):
+    parser = subparsers.add_parser(
+        "schematic",
+        help="write the xschem schematic of a block and netlist it",
+        description="Writes BLOCK.sch and BLOCK.sym from a sizes file, then netlists the "
+        "schematic with xschem into BLOCK.spice.",
+    )
+    parser.add_argument("block", help="cell name, such as chargepump")
+    parser.add_argument("--sizes", help="sizes file (default design/sizes/BLOCK.toml)")
+    parser.add_argument("--sch-dir", default="design/xschem", help="folder for BLOCK.sch and BLOCK.sym")
+    parser.add_argument("--netlist-dir", default="build/netlist", help="folder for BLOCK.spice")
+    parser.set_defaults(func=run)
+
+
+def run(args):
+    sizes_path = Path(args.sizes or f"design/sizes/{args.block}.toml")
+    cell = read_sizes(sizes_path)
+    if cell.name != args.block:
+        raise BadosError(f"{sizes_path} sizes cell {cell.name}, not {args.block}")
+
+    kit = kit_root()
+    symbols = {model: read_symbol(kit, model) for model in sorted({device.model for device in cell.devices})}
+
+    sch_dir = Path(args.sch_dir)
+    sch_dir.mkdir(parents=True, exist_ok=True)
+    schematic_path = sch_dir / f"{cell.name}.sch"
+    symbol_path = sch_dir / f"{cell.name}.sym"
+    write_text(schematic_path, schematic_text(cell, symbols))
+    write_text(symbol_path, symbol_text(cell))
+    print(f"bados schematic: wrote {schematic_path} and {symbol_path}")
+
+    netlist_path = make_netlist(schematic_path, Path(args.netlist_dir), kit)
+    check_netlist(netlist_path, cell)
+    print(f"bados schematic: wrote {netlist_path} ({len(cell.devices)} devices)")
+
+
+# Sizes file
+
+def read_sizes(path):
+    """The sizes file, with the checks that a schematic needs on top of the common ones."""
+    cell = sizes.read_sizes(path)
+    where = f"sizes file {path}"
+    if not isinstance(cell.name, str) or not NAME_PATTERN.match(cell.name):
+        raise BadosError(f"{where}: cell name {cell.name!r} is not a plain name")
+    if not cell.ports:
+        raise BadosError(f"{where}: the cell has no ports")
+    for port in cell.ports:
+        if not NAME_PATTERN.match(port):
+            raise BadosError(f"{where}: port {port!r} is not a plain net name")
+    if len(set(cell.ports)) != len(cell.ports):
+        raise BadosError(f"{where}: a port is listed twice in {cell.ports}")
+
+    for device in cell.devices:
+        if isinstance(device.fingers, bool):
+            raise BadosError(f"{where}: {device.name} needs a whole, positive number of fingers")
+        for key in ("name", "model") + TERMINALS:
+            value = getattr(device, key)
+            if not isinstance(value, str) or not NAME_PATTERN.match(value):
+                raise BadosError(f"{where}: {device.name} {key} {value!r} is not a plain name")
+        if not isinstance(device.group, str) or (device.group and not NAME_PATTERN.match(device.group)):
+            raise BadosError(f"{where}: {device.name} group {device.group!r} is neither empty nor a plain name")
+
+    # every port must reach a device
+    nets = {getattr(device, terminal) for device in cell.devices for terminal in TERMINALS}
+    for port in cell.ports:
+        if port not in nets:
+            raise BadosError(f"{where}: port {port} connects to no device")
+    return cell
+
+
+def format_number(value):
+    text = f"{round(float(value), 6):.6f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
+
+
+# Kit symbols
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise BadosError("PDK_ROOT is not set; it must point at the folder that holds sky130A")
+    if not (Path(root) / KIT_SYMBOLS).is_dir():
+        raise BadosError(f"no xschem symbols of the kit in {Path(root) / KIT_SYMBOLS}")
+    return Path(root)
+
+
+def read_symbol(kit, model):
+    path = kit / KIT_SYMBOLS / f"{model}.sym"
+    if not path.is_file():
+        raise BadosError(f"model {model} has no xschem symbol in the kit ({path} not found)")
+    text = path.read_text()
+
+    # pin centres
+    pins = {}
+    for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{([^}]*)\}", text, re.MULTILINE):
+        fields = dict(re.findall(r"(\w+)=(\S+)", match.group(5)))
+        x1, y1, x2, y2 = (float(match.group(i)) for i in range(1, 5))
+        pins[fields.get("name")] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    for pin in SYMBOL_PINS.values():
+        if pin not in pins:
+            raise BadosError(f"{path}: symbol has no pin {pin}")
+
+    # attributes the instance sets, read off the template in the K block
+    block = re.search(r"^K \{(.*?)^V \{", text, re.MULTILINE | re.DOTALL)
+    start = block.group(1).find("template=") if block else -1
+    if start < 0:
+        raise BadosError(f"{path}: symbol has no template")
+    template = block.group(1)[start + len("template="):].lstrip('"')
+    attributes = dict(re.findall(r"(?:^|\s)(\w+)=([^\s\"\\]+)", template))
+    for attribute in SYMBOL_ATTRIBUTES:
+        if attribute not in attributes:
+            raise BadosError(f"{path}: symbol template has no {attribute}")
+    return {"name": f"sky130_fd_pr/{model}.sym", "pins": pins, "spiceprefix": attributes["spiceprefix"]}
+
+
+# Schematic
+
+def port_direction(port, devices):
+    """ipin, opin or iopin for a port, from the terminals it reaches."""
+    terminals = {(device.model, terminal) for device in devices for terminal in TERMINALS
+                 if getattr(device, terminal) == port}
+    kinds = {terminal for _, terminal in terminals}
+    if "body" in kinds:
+        return "iopin"
+    if kinds == {"gate"}:
+        return "ipin"
+    drain_models = {model for model, terminal in terminals if terminal == "drain"}
+    if kinds == {"drain"} and any(model.startswith("nfet") for model in drain_models) \
+            and any(model.startswith("pfet") for model in drain_models):
+        return "opin"
+    return "iopin"
+
+
+def columns(devices):
+    """Devices by group, in order of first appearance, the ungrouped ones last."""
+    groups = {}
+    for device in devices:
+        if device.group:
+            groups.setdefault(device.group, []).append(device)
+    loose = [device for device in devices if not device.group]
+    result = list(groups.items())
+    if loose:
+        result.append(("no group", loose))
+    return result
+
+
+def schematic_text(cell, symbols):
+    lines = [
+        f"v {{xschem version={XSCHEM_VERSION} file_version=1.2",
+        f"* Written by bados schematic {cell.name}. Run it again rather than edit this file.",
+        "}",
+        "G {}",
+        "K {}",
+        "V {}",
+        "S {}",
+        "E {}",
+    ]
+    label_count = 0
+
+    def label(x, y, net, flip):
+        nonlocal label_count
+        label_count += 1
+        lines.append(f"C {{lab_pin.sym}} {format_number(x)} {format_number(y)} 0 {flip} "
+                     f"{{name=l{label_count} lab={net}}}")
+
+    def wire(x1, y1, x2, y2, net):
+        lines.append(f"N {format_number(x1)} {format_number(y1)} {format_number(x2)} {format_number(y2)} "
+                     f"{{lab={net}}}")
+
+    # title and ports
+    lines.append(f"T {{{cell.name}}} 0 -200 0 0 0.6 0.6 {{}}")
+    lines.append("T {ports} -40 -80 0 0 0.4 0.4 {}")
+    for index, port in enumerate(cell.ports):
+        kind = port_direction(port, cell.devices)
+        lines.append(f"C {{{kind}.sym}} 0 {index * PORT_PITCH} 0 0 "
+                     f"{{name=p{index + 1} lab={port} sim_pinnumber={index + 1}}}")
+
+    # devices, one column per group
+    for column, (group, devices) in enumerate(columns(cell.devices)):
+        x = COLUMN_LEFT + column * COLUMN_PITCH
+        lines.append(f"T {{{group}}} {x - 60} -80 0 0 0.4 0.4 {{}}")
+        for row, device in enumerate(devices):
+            y = row * ROW_PITCH
+            symbol = symbols[device.model]
+            lines.append(f"C {{{symbol['name']}}} {x} {y} 0 0 {{name={device.name}")
+            lines.append(f"L={format_number(device.length)}")
+            lines.append(f"W={format_number(device.width)}")
+            lines.append(f"nf={device.fingers}")
+            lines.append("mult=1")
+            lines.append(f"model={device.model}")
+            lines.append(f"spiceprefix={symbol['spiceprefix']}")
+            lines.append("}")
+            for terminal in TERMINALS:
+                net = getattr(device, terminal)
+                pin_x, pin_y = symbol["pins"][SYMBOL_PINS[terminal]]
+                pin_x += x
+                pin_y += y
+                if terminal == "gate":
+                    label(pin_x, pin_y, net, 0)
+                elif terminal == "body":
+                    # lead the body out between the symbol's texts so that its label stays clear of them
+                    wire(pin_x, pin_y, pin_x + BODY_LEAD, pin_y, net)
+                    label(pin_x + BODY_LEAD, pin_y, net, 1)
+                else:
+                    end_y = pin_y - LEAD if pin_y < y else pin_y + LEAD
+                    wire(pin_x, pin_y, pin_x, end_y, net)
+                    label(pin_x, end_y, net, 1)
+    return "\n".join(lines) + "\n"
+
+
+def symbol_text(cell):
+    """A box symbol with inputs on the left and the other ports on the right."""
+    ports = cell.ports
+    kinds = [port_direction(port, cell.devices) for port in ports]
+    left = [port for port, kind in zip(ports, kinds) if kind == "ipin"]
+    right = [port for port, kind in zip(ports, kinds) if kind != "ipin"]
+    rows = max(len(left), len(right))
+    half_width = 80
+    top = -20 * ((rows + 1) // 2) - 20
+    bottom = top + 20 * (rows + 1)
+    lines = [
+        f"v {{xschem version={XSCHEM_VERSION} file_version=1.2",
+        f"* Written by bados schematic {cell.name}. Run it again rather than edit this file.",
+        "}",
+        "G {}",
+        "K {type=subcircuit",
+        'format="@name @pinlist @symname"',
+        'template="name=x1"',
+        "}",
+        "V {}",
+        "S {}",
+        "E {}",
+        f"L 4 -{half_width} {top} {half_width} {top} {{}}",
+        f"L 4 {half_width} {top} {half_width} {bottom} {{}}",
+        f"L 4 {half_width} {bottom} -{half_width} {bottom} {{}}",
+        f"L 4 -{half_width} {bottom} -{half_width} {top} {{}}",
+    ]
+    direction = {"ipin": "in", "opin": "out", "iopin": "inout"}
+
+    # pins in port order, which sets the subckt port order
+    for number, (port, kind) in enumerate(zip(ports, kinds), start=1):
+        if kind == "ipin":
+            y = top + 20 * (left.index(port) + 1)
+            lines.append(f"L 4 -{half_width + 20} {y} -{half_width} {y} {{}}")
+            lines.append(f"B 5 {-half_width - 22.5} {y - 2.5} {-half_width - 17.5} {y + 2.5} "
+                         f"{{name={port} dir={direction[kind]} sim_pinnumber={number}}}")
+            lines.append(f"T {{{port}}} {-half_width + 5} {y - 6} 0 0 0.2 0.2 {{}}")
+        else:
+            y = top + 20 * (right.index(port) + 1)
+            lines.append(f"L 4 {half_width} {y} {half_width + 20} {y} {{}}")
+            lines.append(f"B 5 {half_width + 17.5} {y - 2.5} {half_width + 22.5} {y + 2.5} "
+                         f"{{name={port} dir={direction[kind]} sim_pinnumber={number}}}")
+            lines.append(f"T {{{port}}} {half_width - 5} {y - 6} 0 1 0.2 0.2 {{}}")
+    lines.append(f"T {{@symname}} -{half_width} {top - 30} 0 0 0.3 0.3 {{}}")
+    lines.append(f"T {{@name}} {half_width} {top - 30} 0 1 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def write_text(path, text):
+    with open(path, "w", encoding="utf-8", newline="\n") as stream:
+        stream.write(text)
+
+
+# Netlist
+
+def xschem_command(schematic_path, netlist_dir, kit):
+    return [
+        "xschem", "-n", "-s", "-q", "-x",
+        "--tcl", "set top_is_subckt 1; set undo_type memory",
+        "--rcfile", str(kit / KIT_RCFILE),
+        "-o", str(netlist_dir.resolve()),
+        "-N", f"{schematic_path.stem}.spice",
+        str(schematic_path.resolve()),
+    ]
+
+
+def make_netlist(schematic_path, netlist_dir, kit):
+    if shutil.which("xschem") is None:
+        raise BadosError("xschem is not on PATH")
+    netlist_dir.mkdir(parents=True, exist_ok=True)
+    netlist_path = netlist_dir / f"{schematic_path.stem}.spice"
+    netlist_path.unlink(missing_ok=True)
+
+    # xschem keeps its settings and recent files there, and an empty home lacks the folder
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
+
+    command = xschem_command(schematic_path, netlist_dir, kit)
+    result = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if result.returncode != 0:
+        output = (result.stdout + result.stderr).strip()
+        raise BadosError(f"xschem failed with status {result.returncode} on {schematic_path}"
+                         + (f":\n{output}" if output else ""))
+    if not netlist_path.is_file():
+        raise BadosError(f"xschem wrote no netlist {netlist_path}")
+    return netlist_path
+
+
+def join_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    return lines
+
+
+def read_netlist(path):
+    """The subckt of a netlist: name, ports and instance lines."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise BadosError(f"netlist {path} not found") from None
+
+    subckt = None
+    instances = []
+    ended = False
+    for line in join_lines(text):
+        lower = line.lower()
+        if not line or line.startswith("*"):
+            if "is missing" in lower:
+                raise BadosError(f"{path}: {line.lstrip('* ')}")
+            continue
+        if lower.startswith((".lib", ".include", ".inc ")):
+            raise BadosError(f"{path}: the netlist loads models ({line})")
+        if lower.startswith(".subckt"):
+            if subckt is not None:
+                raise BadosError(f"{path}: more than one .subckt")
+            words = line.split()
+            if len(words) < 2:
+                raise BadosError(f"{path}: .subckt line without a name")
+            subckt = {"name": words[1], "ports": words[2:]}
+            continue
+        if lower.startswith(".ends"):
+            if subckt is None or ended:
+                raise BadosError(f"{path}: .ends without .subckt")
+            ended = True
+            continue
+        if subckt is None or ended:
+            raise BadosError(f"{path}: line outside the subckt: {line}")
+        instances.append(parse_instance(path, line))
+
+    if subckt is None:
+        raise BadosError(f"{path}: no .subckt")
+    if not ended:
+        raise BadosError(f"{path}: .subckt {subckt['name']} has no .ends")
+    subckt["instances"] = instances
+    return subckt
+
+
+def parse_instance(path, line):
+    if line[0].upper() != "X":
+        raise BadosError(f"{path}: unexpected line in the subckt: {line}")
+    first_parameter = re.search(r"\s\w+=", line)
+    head = line[:first_parameter.start()] if first_parameter else line
+    rest = line[first_parameter.start():] if first_parameter else ""
+    words = head.split()
+    if len(words) < 3:
+        raise BadosError(f"{path}: instance without nets and model: {line}")
+
+    # values may be quoted expressions with spaces
+    parameters = {}
+    for match in re.finditer(r"(\w+)=('[^']*'|\S+)", rest):
+        parameters[match.group(1).lower()] = match.group(2)
+    leftover = re.sub(r"(\w+)=('[^']*'|\S+)", "", rest).strip()
+    if leftover:
+        raise BadosError(f"{path}: unparsed text {leftover!r} in {line}")
+    return {"name": words[0], "nets": words[1:-1], "model": words[-1], "parameters": parameters}
+
+
+def parameter_number(path, instance, key):
+    text = instance["parameters"].get(key)
+    if text is None:
+        raise BadosError(f"{path}: {instance['name']} has no {key}")
+    try:
+        return float(text)
+    except ValueError:
+        raise BadosError(f"{path}: {instance['name']} {key}={text} is not a number") from None
+
+
+def check_netlist(path, cell):
+    """Holds a netlist to the sizes it was drawn from."""
+    subckt = read_netlist(path)
+    if subckt["name"] != cell.name:
+        raise BadosError(f"{path}: .subckt {subckt['name']}, expected {cell.name}")
+    if subckt["ports"] != cell.ports:
+        raise BadosError(f"{path}: ports {' '.join(subckt['ports'])}, expected {' '.join(cell.ports)}")
+
+    found = {}
+    for instance in subckt["instances"]:
+        if instance["name"] in found:
+            raise BadosError(f"{path}: {instance['name']} is listed twice")
+        found[instance["name"]] = instance
+
+    problems = []
+    expected_names = set()
+    for device in cell.devices:
+        name = "X" + device.name
+        expected_names.add(name)
+        instance = found.get(name)
+        if instance is None:
+            problems.append(f"{name} is missing")
+            continue
+        nets = [getattr(device, terminal) for terminal in TERMINALS]
+        if instance["nets"] != nets:
+            problems.append(f"{name} nets {' '.join(instance['nets'])}, expected {' '.join(nets)}")
+        if instance["model"] != MODEL_PREFIX + device.model:
+            problems.append(f"{name} model {instance['model']}, expected {MODEL_PREFIX + device.model}")
+        for key, value in (("l", device.length), ("w", device.width), ("nf", device.fingers)):
+            number = parameter_number(path, instance, key)
+            if abs(number - value) > TOLERANCE * max(1.0, abs(value)):
+                problems.append(f"{name} {key.upper()}={format_number(number)}, expected {format_number(value)}")
+        for key in ("mult", "m"):
+            if key in instance["parameters"] and parameter_number(path, instance, key) != 1:
+                problems.append(f"{name} {key}={instance['parameters'][key]}, expected 1")
+    for name in found:
+        if name not in expected_names:
+            problems.append(f"{name} is not in the sizes file")
+    if problems:
+        raise BadosError(f"{path} differs from the sizes:\n  " + "\n  ".join(problems))
+    return subckt

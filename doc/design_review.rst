@@ -1,0 +1,225 @@
+Design review
+=============
+
+The plan of the sampler was reviewed before any design work, by reading the
+requirements and the plan. Each finding below has the case that fails, its
+severity, the fix that the design carries and the test or run that shows the
+fix. Where that test comes with a later part of the design, the part is named
+and the finding stays open in ``signoff/pending`` until the part is built.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The amplifier integrated the return-to-zero output, so the lock point
+       kept the difference of the two active-capacitor reset levels. Inverter
+       pairs at tt_mm gave 3.4 to 5.5 mV of reset-level sigma, which is 3.8 to
+       6.2 ps at 3 sigma against the 2 ps row.
+     - high
+     - A differential strobe samples outp and outm at a fixed delay after the
+       PFD reset, and the amplifier integrates the strobed level.
+     - Comes with the sampler top cell and loop bench: the residual_skew_mc
+       samples, and a deliberate-test patch that shifts one reset level by
+       10 mV must move the residual by less than 0.1 ps.
+   * - R2
+     - Each side pumps I_CP into its own 100 fF, so the differential gain is
+       2 x I_CP / C_CP. At 400 uA that is 8 mV/ps, twice the plan.
+     - medium
+     - I_CP is 200 uA per side, and the gain module states G = 2 x I_CP / C_CP.
+       The pump is sized for 200 uA (``spec/chargepump.toml``).
+     - The pump current is checked against a hand calculation in
+       ``tests/test_chargepump_prediction.py`` and against the extracted
+       cp bench (i_up_ua, i_dn_ua) in the pump datasheet. The gain bench at
+       +-10 ps against the gain module comes with the front end.
+   * - R3
+     - With cal_en falling at 1.5 us and a 200 ns guard, no settling time above
+       1.28 us could be printed, so a loop that settles in 2.14 us passed.
+     - high
+     - tcal is 2.5 us for the corner rows and 1.5 us for the samples. The final
+       value is fitted as e_inf + A exp(-t/tau) over the last 0.5 us, and
+       nothing is printed where the fit fails or more than 0.2 ps is left.
+     - Comes with the loop bench: post-script tests on synthetic records
+       (tau = 0.537 us reads about 1.98 us, 0.58 us about 2.14 us, a record
+       that never settles prints nothing).
+   * - R4
+     - A 5 pF hold node behind an open thick-oxide switch settles at VDDH/2 in
+       the operating point, where the delay line has almost no slope, so
+       calibration starts late or never within tcal.
+     - high
+     - cal_rst ties both hold nodes and both amplifier outputs to the control
+       common mode before the first calibration.
+     - Comes with the calibration amplifier and loop bench: the hold-node
+       voltages at the end of cal_rst lie within 10 mV of the common mode.
+   * - R5
+     - The amplifier output sees 5 pF with the switches closed and about
+       0.1 pF open, so the CMFB crossover moves about 50 times and the open
+       state lost its margin in the thesis design (Table 6.6).
+     - medium
+     - A fixed capacitor C_o on each output ahead of the switch, the CMFB
+       compensated on its own through small devices.
+     - Comes with the calibration amplifier: cmfb_phase_margin at calibrate = 0
+       and 1 at every corner, held against a hand estimate of the crossover
+       ratio.
+   * - R6
+     - The loop bench ran 15 times, 110 short runs each paid the model load,
+       and the accuracy rerun at a 2 ps step could not finish in time or ran
+       before signoff had written its report.
+     - high
+     - The stretch loop rows name the three loop corners, samples run to
+       1.5 us, the accuracy rerun starts from saved node voltages and covers
+       the 300 ns of windows only, and CI runs tests, build, signoff,
+       comparison and accuracy check in that order with each stage timed.
+     - ``.ci/run`` prints the wall time of every stage; the total must stay
+       under 60 minutes on 2 cores. The comparison and accuracy stages come
+       with the loop bench.
+   * - R7
+     - A 10 % wider device of four fingers rounds back to four fingers, a wider
+       reference diode moves both currents alike, and a wider cascode moves
+       the current by under 0.1 %, so a planted mirror fault could vanish.
+     - medium
+     - The fault cp_mirror_missized adds one finger to the DN mirror device
+       that sinks from outp (ten fingers or fewer, so at least 10 %) in the
+       sizing source, and its build regenerates sizes, schematic, netlist and
+       layout.
+     - ``tests/test_fault_cp_mirror.py`` shows that the patched netlist
+       differs in that device's finger count; the ``[[fault]]`` entry of
+       ``signoff/sampler.toml`` must fail spec:cp_mismatch.
+   * - R8
+     - With UP and DN both on, the forcing source reads only I_up - I_dn, and
+       the mean in the denominator is never observed.
+     - low
+     - The cp bench runs each point with only UP on and with only DN on. The
+       both-on point must equal their difference once the leakage of the
+       switched-off, clamped branches (a fourth run with both off) is taken
+       out.
+     - ``tests/test_cp_post.py``: (392, 400) uA and (400, 392) uA both give
+       2.02 %, a case just inside 2 %, both sweep ends and both outputs as the
+       worst, and a missing current, file or point fails.
+   * - R9
+     - A current-starved stage gave 17 to 19 ps/V at equal 0.9 V controls and
+       350 to 430 ps/V near 0.65 V, so one slope in the loop budget is wrong
+       at both ends.
+     - medium
+     - The sizing uses the smallest slope for settling and keeps lambda below
+       0.3 at the largest.
+     - Comes with the delay line and loop bench: the vcdl bench prints the
+       slope at both ends and the middle, and the loop settles at ss_hot and
+       ff_cold.
+   * - R10
+     - The offset budget counted the input pair only; the folded-cascode sinks
+       and sources add about 0.54 and 0.27 mV sigma.
+     - medium
+     - The whole amplifier offset is budgeted at 2 mV for 3 sigma and divided
+       among pair, sinks and sources by their Pelgrom terms.
+     - Comes with the calibration amplifier: the ota_offset_mc row against the
+       tool's offset prediction.
+
+Findings from the charge pump work
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The PMOS reference fed by an NMOS copy leaves the copy's cascode in
+       triode: the PMOS mirror needs about 1.35 V of gate drive, so its gate,
+       which the copy's cascode drain shares, sits near 0.45 V at tt and
+       0.36 V at ss_hot. The copy then carries 12 % less current at ss_hot.
+     - high
+     - The ibias pin is the PMOS reference, and a PMOS copy feeds the NMOS
+       reference, whose gate sits near 0.95 V, inside the window of the PMOS
+       copy's cascode at every corner.
+     - The cp bench at ss_hot (cp_mismatch).
+   * - P2
+     - With one branch switched off, its cascode source is clamped to vcm
+       while the output is forced elsewhere. Where the output lies more than
+       about a threshold below the NMOS cascode gate, or above the PMOS one,
+       the cascode conducts between vcm and the output, up to 1.5 uA at
+       ss_hot. A single-on reading then differs from the both-on reading.
+     - low
+     - The cp bench measures this leakage in a run with both branches off and
+       takes it out of the both-on check. It stays in the single-on currents,
+       as it flows in the pump's real pulses. During a 1.5 ns hold it moves
+       the held output by about 20 uV.
+     - The leak_ua figure of the cp bench at every corner.
+
+Findings of the second review
+-----------------------------
+
+A second reading of the plan and the specification found the cases below.
+Nothing was simulated for them, because each lies in a part that is not built
+yet. The rule that each part must follow is stated in :doc:`sampler`, and the
+case stays in the reason of the matching row of ``signoff/pending`` until the
+part and its bench show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Test or run
+   * - S1
+     - After the first calibration cal_en falls, but the amplifier keeps
+       integrating the strobed sample and drives its outputs, and so C_o, to a
+       rail. The next calibration without cal_rst shares that charge with the
+       hold capacitor (5 pF against 2 pF moves 0.65 V to about 0.46 V), which
+       can stop path A, and with it the PFD reset and the strobe, for good.
+     - high
+     - While cal_en is low, C_o is held at the output common mode, for example
+       by shorting the two amplifier outputs.
+     - Comes with the loop bench: a second calibration without cal_rst.
+   * - S2
+     - Each input device of the amplifier has about 1000 um2 of thick-oxide
+       gate, 1 to 5 pF. A 100 fF strobe capacitor that shares its charge with
+       it corrects about a tenth of each step and adds a pole that the loop
+       budget omits.
+     - high
+     - The strobe drives the amplifier through a matched buffer per side,
+       whose offset is counted in the residual budget, and the front-end
+       benches carry the amplifier's input capacitance.
+     - Comes with the strobe and the front-end benches.
+   * - S3
+     - The inputs are AC-coupled sines, but no cell sets their DC level. A
+       bench that feeds each limiter from a source on 0.9 V passes, while a
+       coupling capacitor on a bare inverter gate leaves its level to leakage.
+     - medium
+     - Each limiter biases its own input near its switching threshold, for
+       example through a large feedback element across its first inverter.
+     - Comes with the limiter and the loop bench, which drives the inputs
+       through coupling capacitors.
+   * - S4
+     - cal_rst is VDD logic but switches thick-oxide nodes at 0.9 V. At ss_hot
+       a 1.62 V NMOS gate gives 0.72 V of gate drive, below its threshold with
+       body effect, so 5 pF cannot be precharged in 20 ns. A bench that starts
+       with cal_rst high hides it.
+     - high
+     - cal_rst is level-shifted to VDDH like cal_en.
+     - Comes with the calibration amplifier and loop bench: the hold nodes
+       start away from 0.9 V and unequal, and cal_rst is pulsed from low.
+   * - S5
+     - With range_sel high the delay line has about three times the slope, so
+       lambda reaches about 0.9 where the first range has 0.3, and injection
+       and droop count three times as many picoseconds.
+     - high
+     - With range_sel high the amplifier's transconductance drops to about a
+       third, the second range has its own residual budget, and a loop run
+       uses it.
+     - Comes with the second delay range and the loop bench.
