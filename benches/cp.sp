@@ -27,9 +27,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* Let each sweep point converge from the last one; with the default limits
-* every point of the extracted netlist fell back to gmin stepping.
-option itl1=300 itl2=200
+* Help each sweep point converge from the last one. Under the HSPICE
+* compatibility mode that the sign-off runs, the extracted netlist took about
+* sixty Newton iterations a point and fell back to gmin stepping; the shunts
+* add at most 0.1 nA a node.
+option itl1=300 itl2=200 gmin=1e-10 rshunt=1e10
 
 * only UP on
 alter vselup dc=1

@@ -105,3 +105,8 @@ The continuous integration script `.ci/run` creates the virtual environment unde
 ## Layout technology
 
 Layout is drawn through laygo2 with the project's own SKY130 technology, which is kept in `bados/layout/`.
+It holds the layer map, the placement and routing grids, and the templates for thin-oxide MOS fingers, taps, guard rings and vias, all drawn by the project; no kit cell or PCell is used.
+
+Each matched mirror group is placed common-centroid. A unit is a pair of fingers around a shared drain, rows are mirror-symmetric about the middle row and about their own centre, the single fingers of odd devices sit in the middle row, every row ends in dummy fingers tied to the rail, and a guard ring surrounds the group. The other groups (switches, cascodes and the small bias devices) are rows of their own inside guard rings.
+
+laygo2 writes the GDS. klayout.db then finishes the file, because laygo2 0.6.9's GDS export writes its database units as microns and puts pin texts on layer 0: the pass scales the cell from laygo2's 1 nm units and moves each port text onto the label purpose of the metal pin under it. klayout.db draws no shape of its own.
