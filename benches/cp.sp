@@ -13,8 +13,8 @@ bupb upb 0 v = v(vdd)*(1-v(selup))
 bdn dn 0 v = v(vdd)*v(seldn)
 bdnb dnb 0 v = v(vdd)*(1-v(seldn))
 
-* both outputs forced to vdd/2 + v(sweep)
-vsweep sweep 0 0
+* both outputs forced to vdd/2 + v(sweep), ramped over the hold range
+vsweep sweep 0 pwl(0 -0.2 100u 0.2)
 bforce force 0 v = v(vdd)/2 + v(sweep)
 vforcep outp force 0
 vforcem outm force 0
@@ -27,16 +27,17 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* Help each sweep point converge from the last one. Under the HSPICE
-* compatibility mode that the sign-off runs, the extracted netlist took about
-* sixty Newton iterations a point and fell back to gmin stepping; the shunts
-* add at most 0.1 nA a node.
-option itl1=300 itl2=200 gmin=1e-10 rshunt=1e10
+* Each sweep is a 100 us ramp in a transient run, read at 10 mV steps.
+* Under the HSPICE compatibility mode that the sign-off runs, a dc sweep
+* solves every point from scratch, about 15 times the work of the ramp on the
+* extracted netlist. The ramp moves the currents by under 1e-5 of their value
+* against one ten times slower.
 
 * only UP on
 alter vselup dc=1
 alter vseldn dc=0
-dc vsweep -0.2 0.2 0.01
+tran 2.5u 100u 0 2.5u
+linearize
 let force_v = v(force)
 let up_outp = i(vforcep)
 let up_outm = i(vforcem)
@@ -45,7 +46,8 @@ wrdata cp_up.dat force_v up_outp up_outm
 * only DN on
 alter vselup dc=0
 alter vseldn dc=1
-dc vsweep -0.2 0.2 0.01
+tran 2.5u 100u 0 2.5u
+linearize
 let force_v = v(force)
 let dn_outp = i(vforcep)
 let dn_outm = i(vforcem)
@@ -54,7 +56,8 @@ wrdata cp_dn.dat force_v dn_outp dn_outm
 * both on
 alter vselup dc=1
 alter vseldn dc=1
-dc vsweep -0.2 0.2 0.01
+tran 2.5u 100u 0 2.5u
+linearize
 let force_v = v(force)
 let both_outp = i(vforcep)
 let both_outm = i(vforcem)
@@ -63,7 +66,8 @@ wrdata cp_both.dat force_v both_outp both_outm
 * both off, for the leakage of the clamped branches
 alter vselup dc=0
 alter vseldn dc=0
-dc vsweep -0.2 0.2 0.01
+tran 2.5u 100u 0 2.5u
+linearize
 let force_v = v(force)
 let off_outp = i(vforcep)
 let off_outm = i(vforcem)

@@ -18,7 +18,7 @@ The sky130A PDK must be installed under `$PDK_ROOT`, so that `$PDK_ROOT/sky130A`
 laygo2 0.6.9 does not declare its own dependencies, so install numpy, pyyaml and matplotlib beside it:
 
     python3 -m venv build/venv
-    build/venv/bin/pip install numpy laygo2==0.6.9 pyyaml matplotlib gdspy pytest klayout
+    build/venv/bin/pip install numpy==2.4.6 laygo2==0.6.9 pyyaml==6.0.5 matplotlib==3.11.2 gdspy==1.6.13 pytest==9.2.0 klayout==0.30.12
     export PATH=$PWD/build/venv/bin:$PATH
 
 ## Building and testing
