@@ -1,3 +1,3 @@
-"""BADOS: gm/ID sizing, schematics and layout for SKY130 analog blocks."""
+"""BADOS"""
 
 __version__ = "0.1.0"

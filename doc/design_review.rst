@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the sampler was reviewed before any design work, by reading the
-requirements and the plan. Each finding below has the case that fails, its
+The findings below come from readings of the plan and the specification made
+before any design work. Each finding has the case that fails, its
 severity, the fix that the design carries and the test or run that shows the
 fix. Where that test comes with a later part of the design, the part is named
 and the finding stays open in ``signoff/pending`` until the part is built.

@@ -1,4 +1,4 @@
-"""Charge pump predictions against a hand calculation and a second simulation"""
+"""Charge pump predictions"""
 
 import math
 import os
@@ -18,7 +18,7 @@ INSTANCES = 30
 SEED = 11
 
 
-def test_pump_current_by_hand():
+def test_pump_current_hand_calculation():
     sizes = read_sizes(SIZES)
     fingers = {device.name: device.fingers for device in sizes.devices}
     print("I_CP = 20 uA x MPCOPY/MPREF x MNOUTP/MNREF")
@@ -28,7 +28,7 @@ def test_pump_current_by_hand():
     assert sizes.prediction["i_cp_ua"] == pytest.approx(hand, rel=0.01)
 
 
-def test_mismatch_sigma_by_hand():
+def test_mismatch_sigma_hand_calculation():
     sizes = read_sizes(SIZES)
     prediction = sizes.prediction
     print("sigma = sqrt(2 sigma_n^2 + 2 sigma_p^2), sigma_x = gm/ID x A_VT / sqrt(2 W L)")

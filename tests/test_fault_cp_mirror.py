@@ -1,4 +1,4 @@
-"""The cp_mirror_missized fault changes exactly one device"""
+"""Pump mirror fault"""
 
 import os
 import re

@@ -1,4 +1,4 @@
-"""Tests of bados layout"""
+"""Layout generator"""
 
 from pathlib import Path
 

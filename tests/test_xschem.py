@@ -1,4 +1,4 @@
-"""Tests of bados schematic"""
+"""Schematic writer"""
 
 import argparse
 import re

@@ -1,4 +1,4 @@
-"""Layout of a cell from its sizes file, as drawn for the charge pump"""
+"""Charge pump layout"""
 
 import itertools
 import math

@@ -1,4 +1,4 @@
-"""GDS export through laygo2 and the finishing pass in klayout.db"""
+"""GDS export"""
 
 import tempfile
 from pathlib import Path

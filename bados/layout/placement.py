@@ -1,4 +1,4 @@
-"""Placement: device groups, common-centroid rows and guard-ringed stacks"""
+"""Placement"""
 
 import itertools
 from dataclasses import dataclass, field

@@ -1,4 +1,4 @@
-"""Routing: met2 tracks per row, met3 trunks in a bus beside the groups"""
+"""Routing"""
 
 from dataclasses import dataclass, field
 

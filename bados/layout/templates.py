@@ -1,4 +1,4 @@
-"""Templates: MOS finger rows, taps, guard rings and vias"""
+"""Layout templates"""
 
 from dataclasses import dataclass, field
 
