@@ -3,11 +3,11 @@
 import hashlib
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from bados.errors import BadosError
+from bados.files import read_toml
 
 KIT_NAME = "sky130A"
 LIBRARY = Path("libs.tech/combined/sky130.lib.spice")
@@ -77,13 +77,7 @@ def device(name):
 
 def load_corners(path=LIMITS_FILE):
     path = Path(path)
-    if not path.is_file():
-        raise BadosError(f"corner file {path} is missing")
-    try:
-        with path.open("rb") as stream:
-            data = tomllib.load(stream)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BadosError(f"corner file {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "corner file")
 
     corners = {}
     for entry in data.get("corner", []):

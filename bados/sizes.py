@@ -2,11 +2,11 @@
 
 import math
 import numbers
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from bados.errors import BadosError
+from bados.files import read_toml
 
 DEVICE_FIELDS = ("name", "model", "drain", "gate", "source", "body", "finger_width", "length", "fingers", "group", "role")
 
@@ -50,13 +50,7 @@ class Sizes:
 
 def read_sizes(path):
     path = Path(path)
-    if not path.is_file():
-        raise BadosError(f"sizes file {path} is missing; run bados size")
-    try:
-        with path.open("rb") as stream:
-            data = tomllib.load(stream)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BadosError(f"sizes file {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "sizes file", "run bados size")
 
     try:
         cell = data["cell"]

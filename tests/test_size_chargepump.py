@@ -1,6 +1,5 @@
 """Charge pump sizing"""
 
-import math
 import tomllib
 from pathlib import Path
 

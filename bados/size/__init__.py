@@ -1,30 +1,19 @@
 """Block sizing"""
 
 import importlib
-import tomllib
 from pathlib import Path
 
 from bados.errors import BadosError
+from bados.files import read_toml
 from bados.sizes import write_sizes
 
 BLOCKS = ("chargepump",)
 
 
-def read_spec(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BadosError(f"specification {path} is missing")
-    try:
-        with path.open("rb") as stream:
-            return tomllib.load(stream)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BadosError(f"specification {path} is not valid TOML: {error}") from None
-
-
 def size_block(block, spec_path, lut_dir, pelgrom_path):
     if block not in BLOCKS:
         raise BadosError(f"unknown block {block!r}; blocks: {', '.join(BLOCKS)}")
-    spec = read_spec(spec_path)
+    spec = read_toml(spec_path, "specification")
     module = importlib.import_module(f"bados.size.{block}")
     try:
         return module.size(spec, lut_dir, pelgrom_path)
