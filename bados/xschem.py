@@ -86,8 +86,6 @@ def read_sizes(path):
         raise BadosError(f"{where}: a port is listed twice in {cell.ports}")
 
     for device in cell.devices:
-        if isinstance(device.fingers, bool):
-            raise BadosError(f"{where}: {device.name} needs a whole, positive number of fingers")
         for key in ("name", "model") + TERMINALS:
             value = getattr(device, key)
             if not isinstance(value, str) or not NAME_PATTERN.match(value):
