@@ -9,7 +9,7 @@ BADOS = PYTHONPATH=$(HERE) $(PYTHON) -m bados
 
 BLOCK = chargepump
 DEVICES = nfet_01v8 pfet_01v8
-CORNERS = tt
+CORNERS = tt ss_hot
 
 # Python sources of each step, following the package's imports
 COMMON_SOURCES = bados/__init__.py bados/__main__.py bados/cli.py bados/errors.py
@@ -18,6 +18,7 @@ PELGROM_SOURCES = $(LUT_SOURCES) $(wildcard bados/pelgrom.py)
 SIZE_SOURCES = $(LUT_SOURCES) $(wildcard bados/sizes.py bados/size/*.py bados/gain.py)
 SCHEMATIC_SOURCES = $(COMMON_SOURCES) bados/sizes.py bados/xschem.py
 LAYOUT_SOURCES = $(COMMON_SOURCES) bados/sizes.py $(wildcard bados/layout/*.py bados/layout/*/*.py)
+PEX_SOURCES = $(COMMON_SOURCES) bados/sizes.py bados/pex.py
 
 # Build products
 LUT_FILES = $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/lut/$(device)_$(corner).npz))
@@ -26,11 +27,12 @@ SIZES_FILE = build/sizes/$(BLOCK).toml
 SCHEMATIC_FILES = build/xschem/$(BLOCK).sch build/xschem/$(BLOCK).sym
 NETLIST_FILE = build/netlist/$(BLOCK).spice
 GDS_FILE = build/gds/$(BLOCK).gds
+PEX_FILE = build/pex/$(BLOCK).spice
 
 # A failed step leaves no half-written file behind
 .DELETE_ON_ERROR:
 
-.PHONY: all test lut pelgrom sizes schematic layout views design signoff clean
+.PHONY: all test lut pelgrom sizes schematic layout pex views design signoff clean
 
 all: lut pelgrom views signoff
 
@@ -67,7 +69,13 @@ layout: $(GDS_FILE)
 $(GDS_FILE): $(SIZES_FILE) $(LAYOUT_SOURCES)
 	$(BADOS) layout $(BLOCK) --sizes $(SIZES_FILE) --out $@
 
-views: sizes schematic layout
+# Magic's extraction with the fingers of each device merged, which the sign-off simulates
+pex: $(PEX_FILE)
+
+$(PEX_FILE): $(GDS_FILE) $(SIZES_FILE) $(PEX_SOURCES)
+	$(BADOS) pex $(BLOCK) --gds $(GDS_FILE) --sizes $(SIZES_FILE) --out $@
+
+views: sizes schematic layout pex
 
 # Refresh the committed views from the build
 design: $(SIZES_FILE) $(SCHEMATIC_FILES)
@@ -80,4 +88,4 @@ signoff: views
 
 # Build products, leaving the virtual environment in place
 clean:
-	rm -rf build/lut build/sizes build/xschem build/netlist build/gds build/signoff
+	rm -rf build/lut build/sizes build/xschem build/netlist build/gds build/pex build/signoff

@@ -13,6 +13,7 @@ COMMAND_MODULES = (
     "bados.size",
     "bados.xschem",
     "bados.layout",
+    "bados.pex",
 )
 
 

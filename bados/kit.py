@@ -14,6 +14,8 @@ LIBRARY = Path("libs.tech/combined/sky130.lib.spice")
 MODEL_PREFIX = "sky130_fd_pr__"
 LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "sampler.limits.toml"
 
+# The steering switches of the pump sit near mid-supply, so thin devices are swept to 1.2 V of back bias
+THIN_VSB = (0.0, 0.3, 0.6, 0.9, 1.2)
 THIN_LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 THICK_LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.4, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 LAYOUT_FINGER_WIDTHS = (1.0, 2.0, 4.0, 8.0)
@@ -49,9 +51,9 @@ class Device:
 DEVICES = {
     device.name: device
     for device in (
-        Device("nfet_01v8", "n", 0.15, 0.36, "vdd", THIN_LENGTHS),
-        Device("pfet_01v8", "p", 0.15, 0.42, "vdd", THIN_LENGTHS),
-        Device("nfet_01v8_lvt", "n", 0.15, 0.42, "vdd", THIN_LENGTHS),
+        Device("nfet_01v8", "n", 0.15, 0.36, "vdd", THIN_LENGTHS, vsb=THIN_VSB),
+        Device("pfet_01v8", "p", 0.15, 0.42, "vdd", THIN_LENGTHS, vsb=THIN_VSB),
+        Device("nfet_01v8_lvt", "n", 0.15, 0.42, "vdd", THIN_LENGTHS, vsb=THIN_VSB),
         Device("nfet_g5v0d10v5", "n", 0.5, 0.42, "vddh", THICK_LENGTHS, vgs_step=0.05, vds_step=0.15),
         Device("pfet_g5v0d10v5", "p", 0.5, 0.42, "vddh", THICK_LENGTHS, vgs_step=0.05, vds_step=0.15),
     )

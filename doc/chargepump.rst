@@ -4,20 +4,27 @@ Charge pump
 ``chargepump`` is the differential charge pump of the delay-sampling front
 end, after thesis section 4.4. An UP pulse sources I_CP into outp and sinks
 I_CP from outm, and a DN pulse does the reverse, so the held differential
-output moves by 2 x I_CP x t / C_CP for a pulse of length t. The pump is
-source-switched and cascoded. Each current source is a long mirror device
-whose source stays on its rail, a switch between its drain and the cascode,
-and the cascode to the output. While the switch is open, a clamp of the
-opposite type ties the cascode source to vcm, which a self-biased inverter
-makes, so that the cascode turns off at once and keeps no charge for the
-hold.
+output moves by 2 x I_CP x t / C_CP for a pulse of length t.
 
-The ibias pin is the reference: a PMOS diode through a replica switch and
-cascode, into which an external sink draws 20 uA. A PMOS copy at ten times the
-reference current feeds the NMOS reference, whose devices match the NMOS
-outputs. Both references carry always-on replicas of the output switches, so
-every mirror device works at the drain voltage of its outputs. The cascode
-gates come from one-finger diodes fed by two more mirror fingers.
+Every current flows all the time. Each of the four currents (the source and
+the sink of each output) comes from a long mirror device under an always-on
+cascode, and a pair of switches of one type, on the same source, steers it
+either into its output or into that output's dump node. The pair's gates are
+driven from the pulse and from its complement, each by an inverter of its own
+inside the pump, whose side that turns a switch on is twice as strong as the
+other, so that one switch of a pair is on before the other turns off. The
+dump node of each output is held at the output's level by a small unity-gain
+buffer and decoupled by 31 pF, so the cascode drain sees nearly the same
+voltage in both positions of the pair, and no large node is ever switched. The
+cascode gates are decoupled by 2 pF each, and the mirror gates carry their own
+gate capacitance of several picofarads.
+
+The ibias pin is the reference: a PMOS diode under a cascode, from which an
+external sink draws 20 uA. A PMOS copy at ten times the reference current
+feeds the NMOS reference, whose devices match the NMOS outputs. The cascode
+gates come from one-finger diodes. The PMOS cascode bias takes its current
+from the NMOS mirror, which in turn is fed through the PMOS cascodes, so a
+three-device start-up circuit pulls vbpc down while vbn is low.
 
 Ports
 -----
@@ -35,10 +42,11 @@ Ports
    * - ibias
      - in
      - reference, 20 uA drawn out of the pin by an external sink; the pin
-       sits near 0.45 V at tt and 0.36 V at ss_hot
+       sits near 0.43 V at tt
    * - up, upb
      - in
-     - UP pulse and its complement: source into outp, sink from outm
+     - UP pulse and its complement: source into outp, sink from outm; each
+       drives two inverters (about 40 fF)
    * - dn, dnb
      - in
      - DN pulse and its complement: source into outm, sink from outp
@@ -50,20 +58,31 @@ Sizing
 ------
 
 ``bados size chargepump`` sizes the pump from ``spec/chargepump.toml``, offset
-first. The mismatch between UP and DN current at one output comes from four
-devices: the PMOS output and the PMOS copy, the NMOS output and the NMOS
-reference; the ibias diode is common to both and drops out. For each mirror
-length in the lookup tables, and for PMOS finger counts in steps of ten, the
-tool finds the gate voltage for the pump current, gm/ID and VDSAT, and the
-relative current sigma gm/ID x A_VT / sqrt(2 W L) with the fitted pair
-coefficient A_VT. It keeps the smallest matched area whose sigma, sqrt(2
-sigma_n^2 + 2 sigma_p^2), stays within 0.5 % at 3 sigma and whose VDSAT stays
-under 0.32 V at tt, which leaves the hold range at ss_hot. The NMOS output
-keeps ten fingers or fewer. The cascode length is the shortest that holds the
-current within 0.1 % over the 0.4 V hold range, from gm, gmbs and gds of the
-tables.
+first, from the lookup tables at tt and at ss_hot.
 
-.. list-table:: Matched devices, as sized
+- Mirrors: the mismatch between UP and DN current at one output comes from
+  the PMOS output and copy and the NMOS output and reference. The tool keeps
+  the smallest matched area whose sigma, sqrt(2 sigma_n^2 + 2 sigma_p^2) with
+  sigma_x = gm/ID x A_VT / sqrt(2 W L), stays within 0.5 % at 3 sigma, with
+  the NMOS output at ten fingers or fewer.
+- Cascodes: the shortest length that holds the current within 0.1 % over the
+  0.4 V hold range, at a set gm/ID (15 for NMOS, 9 for PMOS).
+- Steering switches: the fewest fingers that pass I_CP with 60 mV across the
+  switch at the end of the hold range nearer the switch's rail, at ss_hot on
+  1.62 V.
+- Cascode bias diodes and the finger count of the sink that feeds the PMOS
+  diode: the choice that keeps the worse of the mirror and cascode margins
+  above VDSAT largest over tt and ss_hot, each at the end of the hold range
+  nearer its rail.
+- Drivers: the NMOS and PMOS widths that swing the switch gate with 40 fF of
+  wiring in 20 ps, the turning-on side then doubled.
+- Dump decoupling: a pulse that lands on one side moves the dump node by
+  I t / C, and the steering node carries its own capacitance times that step
+  into the output when it switches over. The decoupling is the steering-node
+  capacitance over 0.25 %, as NMOS capacitors of 8 x 8 um fingers.
+- No device is wider than 1000 um, the widest bin of the kit's models.
+
+.. list-table:: Devices, as sized (design/sizes/chargepump.toml holds them all)
    :header-rows: 1
 
    * - Device
@@ -71,30 +90,68 @@ tables.
      - Finger width (um)
      - L (um)
      - Role
-   * - MPREF
-     - 4
+   * - MPREF; MPCOPY, MPOUTP, MPOUTM
+     - 4; 40 each
      - 8
      - 6
-     - reference diode on ibias
-   * - MPCOPY, MPOUTP, MPOUTM
-     - 40
-     - 8
-     - 6
-     - copy to the NMOS reference, UP source into outp, DN source into outm
+     - PMOS reference diode; copy to the NMOS reference, sources
    * - MNREF, MNOUTP, MNOUTM
-     - 10
+     - 10 each
      - 8
      - 6
-     - NMOS reference, DN sink from outp, UP sink from outm
-
-The whole list is in ``design/sizes/chargepump.toml``.
+     - NMOS reference, sinks
+   * - MPCASP, MPCASM, MPCASC; MPCASR
+     - 10 each; 1
+     - 8
+     - 0.5
+     - PMOS cascodes
+   * - MNCASP, MNCASM, MNCASR
+     - 18 each
+     - 4
+     - 0.5
+     - NMOS cascodes
+   * - MPSWP, MPDMP, MPSWM, MPDMM
+     - 12 each
+     - 4
+     - 0.15
+     - PMOS steering pairs
+   * - MNSWP, MNDMP, MNSWM, MNDMM
+     - 4 each
+     - 4
+     - 0.15
+     - NMOS steering pairs
+   * - drivers of the PMOS switches
+     - 6 NMOS, 6 PMOS
+     - 8
+     - 0.15
+     - eight inverters in all
+   * - drivers of the NMOS switches
+     - 2 NMOS, 8 PMOS
+     - 8
+     - 0.15
+     -
+   * - MNBINP/M, MNBFBP/M; MPBLDP/M, MPBLOP/M
+     - 2; 1
+     - 4
+     - 0.5
+     - dump buffers, tails MNTAILP/M of one mirror finger
+   * - MNCDP, MNCDM
+     - 68 each
+     - 8
+     - 8
+     - dump decoupling
 
 Predictions and hand calculations
 ---------------------------------
 
+Every prediction of the sizes file is held by a test against a hand
+calculation or a second simulation of the schematic netlist
+(``tests/test_chargepump_prediction.py``). The simulated values below are
+the ones that those tests printed.
+
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 36
+   :widths: 30 20 20 30
 
    * - Figure
      - Hand calculation
@@ -103,95 +160,172 @@ Predictions and hand calculations
    * - I_CP at tt
      - 20 uA x 40/4 x 10/10 = 200 uA
      - 200 uA
-     - 199.87 uA source and 199.88 uA sink at outp = 0.9 V, extracted
-       netlist (cp bench, run A)
+     - 199.85 and 199.86 uA, source and sink, extracted (run A)
    * - sigma of (I_up - I_dn)/I at one output
-     - 0.153 % with the kit's own mismatch constants
+     - 0.153 % with the kit's mismatch constants
      - 0.166 %
-     - 0.174 % over 30 pump instances on the schematic netlist at tt_mm
-       (``tests/test_chargepump_prediction.py``)
-   * - mismatch at 3 sigma
+     - 0.136 % over 30 pump instances at tt_mm on the schematic netlist
+   * - NMOS mirror drain, tt / ss_hot at 0.61 V
      -
-     - 0.50 %
-     - mean + 3 sigma of mismatch_pct over 30 extracted samples: 0.63 %
-       (run A); this figure is the worst of both outputs over the sweep,
-       with the systematic part included, so it lies above the pure 3 sigma
+     - 0.316 / 0.405 V
+     - 0.328 / 0.410 V at the operating point of the schematic
+   * - PMOS mirror source-drain, tt / ss_hot at 1.01 V
+     -
+     - 0.352 / 0.334 V
+     - 0.365 / 0.339 V at the operating point of the schematic
+   * - steering-node capacitance
+     -
+     - 76 fF
+     - 88 fF, the devices' own capacitances at the operating point
+   * - dump decoupling
+     - 68 x 8 x 8 um x 7 fF/um2 = 30 pF
+     - 30.6 pF
+     - 32.3 pF at the operating point
+   * - switch-gate edges, turning on
+     -
+     - 10 ps (PMOS), 15 ps (NMOS)
+     - 13.5 and 19.9 ps (10 to 90 % over 0.8) on one UP edge of 40 ps
+   * - dump-buffer tail and input gm
+     - one mirror finger, 20 uA in saturation
+     - 17.0 uA, 159 uS
+     - 17.2 uA, 166 uS (the tail sits below its VDSAT)
 
-The hand calculation of sigma uses the kit's matching constants (3.356 and
-5.856 mV um per device, times sqrt 2 for a pair) where the tool uses the
-fitted A_VT of 5.21 and 8.83 mV um; the test allows 25 % between them.
+The charge of one pulse: at tt with both outputs held at 0.9 V, the period with
+UP 200 ps and DN 100 ps put 17.39 fC into outp and the period with both at
+100 ps took 2.69 fC out of it, so 100 ps more of UP moved 20.08 fC. The hand
+calculation is I_CP x 100 ps = 20.0 fC at half swing, 0.4 % below (run A, the
+middle train at tt).
 
 Results after extraction
 ------------------------
 
-Run A is the sign-off stage of ``.ci/run`` (``signoff run
-signoff/sampler.toml``) on a clean clone with an empty HOME and two cores, on
-2026-12-19. It simulates the extracted netlist with its wiring capacitance and
-left its figures in ``build/signoff/sampler/report.json``.
+Run A is ``signoff run signoff/sampler.toml`` on the committed design, on
+2026-12-20. It simulates the project's extraction (``bados pex``: Magic's
+coupling capacitance with the fingers of each device merged) and left its
+figures in ``build/signoff/sampler/report.json``.
 
 .. list-table:: cp bench, extracted netlist (run A)
    :header-rows: 1
 
    * - Corner
-     - mismatch_pct
-     - Worst at (V)
-     - i_up_ua
-     - i_dn_ua
-     - leak_ua
+     - mismatch_pct (DC)
+     - pulse_mismatch_pct
+     - worst at (V)
+     - pulse_ua (four)
+     - fixed_fc
+     - settling_pct
    * - tt
-     - 0.11
-     - 1.10
-     - 199.87
-     - 199.88
-     - 0.08
+     - 0.07
+     - 0.79
+     - 1.10, outm
+     - 200.98 to 202.28
+     - -3.55
+     - 0.23
    * - ss_hot
-     - 1.26
-     - 0.61
-     - 199.63
-     - 199.52
-     - 1.52
+     - 0.30
+     - 1.46
+     - 0.61, outm
+     - 201.60 to 202.93
+     - -3.90
+     - 0.31
    * - ff_cold
      - 0.11
-     - 1.19
-     - 199.89
-     - 199.97
-     - 0.00
+     - 0.38
+     - 0.99, outm
+     - 200.81 to 201.83
+     - -3.40
+     - 0.27
    * - sf
-     - 0.13
-     - 1.10
-     - 199.83
-     - 199.86
-     - 0.07
+     - 0.09
+     - 0.78
+     - 1.10, outm
+     - 201.51 to 203.08
+     - -3.74
+     - 0.24
    * - fs
-     - 0.10
-     - 1.10
-     - 199.88
-     - 199.87
-     - 0.08
+     - 0.09
+     - 0.90
+     - 1.10, outm
+     - 200.83 to 202.00
+     - -3.42
+     - 0.21
 
-The binding rows are met: cp_mismatch at most 2 % at every corner (worst
-1.26 % at ss_hot) and cp_mismatch_mc at most 2 % as mean + 3 sigma of 30
-samples (0.63 %). The stretch row cp_mismatch_skewed (1 %) is missed at
-ss_hot. There the NMOS mirror needs about 0.47 V of drain voltage, so at the
-bottom of the hold range (0.61 V) the sink cascode is near triode, and the
-clamped NMOS cascode of the open branch conducts from vcm into the output
-(leak_ua).
+Over 30 mismatch samples at tt, mean + 3 sigma is 0.57 % for the DC mismatch
+and 1.66 % for the pulse mismatch. All four binding rows are met
+(cp_mismatch and cp_pulse_mismatch at most 2 % at every corner,
+cp_mismatch_mc and cp_pulse_mismatch_mc at most 2 % as mean + 3 sigma), and the
+stretch rows cp_mismatch_skewed (1 %) and cp_pulse_current (180 to 220 uA)
+are met. The fault cp_mirror_missized, one finger more on MNOUTP, gives 9.3 to
+9.5 % at the five corners, so spec:cp_mismatch fails as it must.
 
-The fault cp_mirror_missized, one finger more on MNOUTP, gives 9.5 to 10.1 %
-at the five corners, so spec:cp_mismatch fails as it must.
+The pulse currents lie 0.4 to 1.5 % above the DC current, and the fixed charge
+is about -3.5 fC per period, the same in every period, so it shifts the loop's
+lock point and is removed by calibration. The settling figure is the change of
+the charge per period from the third period to the sixth, whose widths are
+equal.
+
+The dump buffers hold each dump node within 13 mV of its output over the
+hold range at every corner (operating points of the extracted netlist; the
+largest, +13 mV, is at ss_hot at 0.61 V, where the tail has little drain
+voltage). Between pulses a buffer restores its dump node with a time constant
+of about 190 ns (31 pF over 159 uS), so a 100 ps pulse that lands on one side
+leaves a step of 0.65 mV that decays over many periods.
 
 Layout
 ------
 
-The cell is 109.4 x 193.2 um (21,204 um2). The PMOS mirror group is eleven
-rows of common-centroid pairs, the NMOS mirror group three; both have dummy
-fingers at every row end and their own guard ring. Extraction adds 2,820 fF
-of wiring capacitance in all, about 55 fF on outp and 48 fF on outm, which the
-front end must count beside C_CP.
+The cell is 291.6 x 125.1 um (36,485 um2). The floorplan is mirror-symmetric
+about a vertical axis, with the outp side on the left. The matched mirror
+groups are common-centroid with every device centred on its group's centre,
+the output trunks lie between a vdd and a vss trunk, and the routing of the
+UP and DN families is kept apart (see the README, Layout technology).
+Extraction adds 3,964 fF of wiring in all, 36.5 fF on each output.
+
+.. list-table:: Extracted coupling to each output, fF (run A's netlist)
+   :header-rows: 1
+
+   * - Net
+     - to outp
+     - to outm
+   * - up, dn
+     - 0.30, 0.04
+     - 0.13, 0.20
+   * - upb, dnb
+     - 0.15, 0.03
+     - 0.03, 0.15
+   * - gsp, gsm (PMOS switch gates)
+     - 0.85, 0
+     - 0, 0.85
+   * - gdp, gdm
+     - 0.10, 0
+     - 0, 0.10
+   * - hsp, hsm (NMOS switch gates)
+     - 0.25, 0
+     - 0, 0.25
+   * - hdp, hdm
+     - 0.00, 0
+     - 0, 0.00
+   * - pxp, pxm (PMOS steering nodes)
+     - 7.48, 0
+     - 0, 7.48
+   * - nxp, nxm (NMOS steering nodes)
+     - 2.55, 0
+     - 0, 2.55
+   * - outm to outp
+     - 0.003
+     -
+
+Every gate and steering node couples to its own output only, and equally on
+both sides. The gate figures are the switch's own gate poly beside its drain
+contacts. The control inputs couple unequally by up to 0.17 fF, because each
+input's trunk runs in the bus on one side and beside the axis on the other.
 
 Limits of this characterisation
 -------------------------------
 
-The cp bench is static: each output is forced by a 100 us ramp over the hold
-range. Switching speed, charge injection and clock feedthrough of the pump
-are not simulated yet; they come with the front-end gain bench.
+The pulse bench drives the pump from ideal 40 ps ramps; the phase detector's
+own edges and their load of about 40 fF per input come with the front end.
+The reference in the bench is a sink that loses its current near ground, as a
+transistor does, and the start-up of the bias is shown by a supply ramp on the
+schematic netlist at tt, ss and ff (``tests/test_chargepump_prediction.py``),
+not after extraction.

@@ -123,6 +123,71 @@ Findings of the first review
      - Comes with the calibration amplifier: the ota_offset_mc row against the
        tool's offset prediction.
 
+Findings on the built charge pump
+---------------------------------
+
+A pulse study of the first pump, which passed its DC bench, and a second
+reading of the changed plan found the cases below. The steered pump carries
+the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The first pump delivered 146 fC for a 40 ps UP pulse and 42 fC at zero
+       width, because a switched-off mirror drain swung to its rail and
+       emptied through the cascode when the switch closed. Its DC bench could
+       not see it.
+     - high
+     - Mirrors and cascodes always on, each current steered between its
+       output and a dump node, bias nodes decoupled.
+     - The pulse part of the cp bench: pulse_ua 200.8 to 203.1 uA and
+       pulse_mismatch_pct at most 1.46 % over the corners after extraction
+       (run A of :doc:`chargepump`).
+   * - R12
+     - An opposite-type steering partner has 0.81 V of gate drive with
+       0.81 V of back bias at ss_hot.
+     - high
+     - Each current is steered by a pair of one type on the pulse and its
+       complement, whose local drivers make before they break.
+     - The cp bench at ss_hot: 1.46 % (run A).
+   * - R13
+     - A dump node at a fixed vcm made the cascode drain step on every edge,
+       up to 19 % of pulse mismatch at the top of the hold range.
+     - high
+     - One dump node per output, held at the output's level by a buffer of
+       its own and decoupled by 31 pF; the NMOS cascode is sized for headroom
+       at ss_hot.
+     - The cp bench at the bottom, middle and top of the hold range at every
+       corner (run A).
+   * - R14
+     - The pulse figure moved with the time step.
+     - medium
+     - The pulse part runs at a maximum step of 1 ps and reltol 1e-4.
+     - ``tests/test_cp_pulse_step.py`` holds the middle train at 0.5 ps and at
+       1 ps within 0.2 points.
+   * - R15
+     - Twelve open-ended trains at a 1 ps step cost 9 to 27 core-minutes.
+     - medium
+     - Three trains of six periods, UP and DN pulsing together, the first two
+       periods dropped, on the merged extraction (P6).
+     - Run A's spec stage took 422 s on 8 cores, 52 core-minutes with the
+       fault; ``.ci/run`` prints the sign-off stage time.
+   * - R16
+     - MNOUTP's and MNREF's centroids sat about 2 um either side of the NMOS
+       group's centre, and dnb and pxp coupled to outp far more than to outm.
+     - medium
+     - Every matched device centred on its group, a mirror-symmetric
+       floorplan, output trunks between rails.
+     - The centroid test of ``tests/test_layout.py`` (every offset 0.000 um),
+       and the coupling table of :doc:`chargepump`.
+
 Findings from the charge pump work
 ----------------------------------
 
@@ -142,21 +207,58 @@ Findings from the charge pump work
        0.36 V at ss_hot. The copy then carries 12 % less current at ss_hot.
      - high
      - The ibias pin is the PMOS reference, and a PMOS copy feeds the NMOS
-       reference, whose gate sits near 0.95 V, inside the window of the PMOS
+       reference, whose gate sits near 0.9 V, inside the window of the PMOS
        copy's cascode at every corner.
      - The cp bench at ss_hot (cp_mismatch).
    * - P2
-     - With one branch switched off, its cascode source is clamped to vcm
-       while the output is forced elsewhere. Where the output lies more than
-       about a threshold below the NMOS cascode gate, or above the PMOS one,
-       the cascode conducts between vcm and the output, up to 1.5 uA at
-       ss_hot. A single-on reading then differs from the both-on reading.
+     - In the first pump a switched-off branch had its cascode source clamped
+       to vcm, and where the output lay more than a threshold from the
+       cascode gate the cascode conducted between vcm and the output, up to
+       1.5 uA at ss_hot.
      - low
-     - The cp bench measures this leakage in a run with both branches off and
-       takes it out of the both-on check. It stays in the single-on currents,
-       as it flows in the pump's real pulses. During a 1.5 ns hold it moves
-       the held output by about 20 uV.
-     - The leak_ua figure of the cp bench at every corner.
+     - Gone with the steered pump, which has no clamp: every current flows
+       into its output or its dump node.
+     - leak_ua of the cp bench, 0.0003 uA at ss_hot (run A of
+       :doc:`chargepump`).
+   * - P3
+     - The PMOS cascode bias takes its current from the NMOS mirror, which is
+       fed through the PMOS cascodes, so the bias has a state with no
+       current. One mismatch sample at tt found it: the UP-only run read no
+       source current.
+     - high
+     - A start-up detector pulls vbpc down while vbn is low.
+     - ``tests/test_chargepump_prediction.py`` ramps the supply from 0 V at
+       tt, ss and ff and finds the bias at its operating point; the 30
+       samples of run A all measure.
+   * - P4
+     - At ss_hot the sink of the PMOS cascode bias, an NMOS mirror finger
+       whose drain is vbpc, sits at about 0.15 V, under its VDSAT, and carries
+       too little current, so the PMOS mirror had 53 mV less drain voltage
+       than predicted.
+     - medium
+     - The tool reads that sink's current at its own drain voltage and sizes
+       its finger count with the diode (three fingers).
+     - The hot-corner operating-point test of
+       ``tests/test_chargepump_prediction.py``, within 40 mV.
+   * - P5
+     - A capacitance of a few femtofarads from a control input or gate net of
+       the UP family to a gate net of the DN family moves the gate edges only
+       when UP and DN edges coincide, which changes the charge of the period
+       and reads as 2.4 to 9 % of pulse mismatch after extraction.
+     - high
+     - The layout keeps the two families' routing apart, below 0.06 fF
+       between them.
+     - The family tests of ``tests/test_layout.py``; run A's pulse mismatch.
+   * - P6
+     - With one device per finger the extracted pump has 516 devices, and a
+       cp run with its three pulse trains takes about 15 CPU-minutes, far
+       past the CI budget for 40 runs.
+     - medium
+     - ``bados pex`` merges the parallel fingers of each device, as the
+       schematic writes them (nf, whole width), and keeps every capacitor;
+       the sign-off simulates that netlist.
+     - ``tests/test_pex.py`` holds the merged and the per-finger netlists to
+       the same currents within 0.02 %.
 
 Findings of the second review
 -----------------------------

@@ -22,8 +22,8 @@ Cells
      - Content
      - State
    * - chargepump
-     - source-switched, cascoded, differential pump of 200 uA per side with
-       its bias and the vcm clamps of thesis section 4.4
+     - cascoded, differential pump of 200 uA per side whose currents are
+       steered between each output and a buffered dump node, with its bias
      - sized, drawn and signed off after extraction; see :doc:`chargepump`
    * - limiter
      - two inverters per path

@@ -14,10 +14,10 @@ DEVICES = ["nfet_01v8", "pfet_01v8"]
 
 @pytest.fixture(scope="session")
 def tables():
-    """The tt tables and Pelgrom fit of the build, swept here when they are missing or out of date"""
+    """The tt and ss_hot tables and the Pelgrom fit of the build, swept here when they are missing or out of date"""
     print("lookup tables and Pelgrom fit in build/lut")
     jobs = min(2, os.cpu_count() or 1)
-    lut.build_tables(DEVICES, ["tt"], LUT_DIR, jobs)
+    lut.build_tables(DEVICES, ["tt", "ss_hot"], LUT_DIR, jobs)
     fit = LUT_DIR / "pelgrom.json"
     if not fit.is_file():
         pelgrom.fit_devices(DEVICES, fit, jobs=jobs)

@@ -79,7 +79,7 @@ def test_garbled_spec_fails(tables, tmp_path):
 
 def test_spec_without_a_section_fails(tables, tmp_path):
     path = tmp_path / "chargepump.toml"
-    path.write_text(SPEC.read_text().replace("[switch]", "[switches]"))
+    path.write_text(SPEC.read_text().replace("[steering]", "[switches]"))
     with pytest.raises(BadosError, match="lacks"):
         size_block("chargepump", path, tables, tables / "pelgrom.json")
 
@@ -87,3 +87,80 @@ def test_spec_without_a_section_fails(tables, tmp_path):
 def test_unknown_block_fails(tables):
     with pytest.raises(BadosError, match="unknown block"):
         size_block("nokit_pump", SPEC, tables, tables / "pelgrom.json")
+
+
+def test_steering_pairs_and_their_drivers(tables):
+    sizes = size_block("chargepump", SPEC, tables, tables / "pelgrom.json")
+    devices = {device.name: device for device in sizes.devices}
+    print("each current is steered by a same-type pair on one source, into its output or its dump node")
+    pairs = {"MPSWP": ("MPDMP", "outp", "dmp"), "MPSWM": ("MPDMM", "outm", "dmm"),
+             "MNSWP": ("MNDMP", "outp", "dmp"), "MNSWM": ("MNDMM", "outm", "dmm")}
+    for name, (partner, output, dump) in pairs.items():
+        switch, other = devices[name], devices[partner]
+        assert switch.model == other.model and switch.source == other.source
+        assert (switch.drain, other.drain) == (output, dump)
+        assert (switch.fingers, switch.finger_width, switch.length) == (other.fingers, other.finger_width, other.length)
+    print("each switch gate is the inverse of the control that turns its switch on")
+    drives = {"gsp": "up", "gdp": "upb", "gsm": "dn", "gdm": "dnb", "hsp": "dnb", "hdp": "dn", "hsm": "upb", "hdm": "up"}
+    for gate, control in drives.items():
+        inverter = [device for device in sizes.devices if device.drain == gate and device.gate == control]
+        assert sorted(device.model for device in inverter) == ["nfet_01v8", "pfet_01v8"], gate
+
+
+def test_driver_load_counts_the_wiring(tables, tmp_path):
+    light = size_block("chargepump", SPEC, tables, tables / "pelgrom.json")
+    heavy = size_block("chargepump", spec_with(tmp_path, "driver", "wire_ff", 200.0), tables, tables / "pelgrom.json")
+    print(f"PMOS-switch driver: {light.device('MNDRVSP').fingers} fingers at 40 fF of wiring, "
+          f"{heavy.device('MNDRVSP').fingers} at 200 fF")
+    assert heavy.device("MNDRVSP").fingers > light.device("MNDRVSP").fingers
+    print("the turning-on side of each driver is the stronger one")
+    assert heavy.device("MNDRVSP").fingers == heavy.device("MPDRVSP").fingers
+    assert heavy.device("MPDRVHSP").fingers == 4 * heavy.device("MNDRVHSP").fingers
+
+
+def test_dump_decoupling_follows_its_budget(tables, tmp_path):
+    normal = size_block("chargepump", SPEC, tables, tables / "pelgrom.json")
+    loose = size_block("chargepump", spec_with(tmp_path, "pump", "pulse_error_pct", 0.5), tables, tables / "pelgrom.json")
+    ratio = loose.prediction["dump_decap_pf"] / normal.prediction["dump_decap_pf"]
+    print(f"twice the dump-step budget needs {ratio:.3f} times the capacitance")
+    assert ratio == pytest.approx(0.5, rel=0.05)
+    assert loose.prediction["dump_step_error_pct"] <= 0.5
+
+
+def test_device_past_the_model_bins_fails(tables, tmp_path):
+    print("a quarter of the dump-step budget asks for a decoupling device over 1000 um wide")
+    with pytest.raises(BadosError, match="MNCDP would be .* um wide"):
+        size_block("chargepump", spec_with(tmp_path, "pump", "pulse_error_pct", 0.0625), tables,
+                   tables / "pelgrom.json")
+
+
+def test_bias_diode_takes_the_worst_corner_in_either_order(tables):
+    from bados.lut import load_table
+    from bados.size import chargepump
+
+    spec = tomllib.loads(SPEC.read_text())
+    ntable, nhot = load_table("nfet_01v8", "tt", tables), load_table("nfet_01v8", "ss_hot", tables)
+    nmirror, pmirror, _ = chargepump.choose_mirrors(
+        ntable, load_table("pfet_01v8", "tt", tables), spec,
+        chargepump.read_pelgrom(tables / "pelgrom.json", "nfet_01v8"),
+        chargepump.read_pelgrom(tables / "pelgrom.json", "pfet_01v8"))
+    cascode = chargepump.size_cascode(ntable, 11.0, 4.0, nmirror.vds, 0.9 - nmirror.vds, 200e-6, 1,
+                                      [0.5], nmirror, 1.0, 0.2)
+    feed = lambda name, vgs: 20e-6
+    edges = {"tt": 0.7, "ss_hot": 0.61}
+    choices = []
+    for order in (("tt", "ss_hot"), ("ss_hot", "tt")):
+        tables_in_order = {name: {"tt": ntable, "ss_hot": nhot}[name] for name in order}
+        length, margins = chargepump.choose_diode(tables_in_order, nmirror, cascode, 200e-6, feed, 1.0,
+                                                  (0.15, 10.0), {name: edges[name] for name in order}, 0.06)
+        worst = min(min(m["mirror_margin"], m["cascode_margin"]) for m in margins.values())
+        print(f"corners {order}: diode {length} um, worst margin {worst:.4f} V")
+        choices.append((length, round(worst, 9)))
+    assert choices[0] == choices[1]
+
+
+def test_spec_without_startup_fails(tables, tmp_path):
+    path = tmp_path / "chargepump.toml"
+    path.write_text(SPEC.read_text().replace("[startup]", "[start]"))
+    with pytest.raises(BadosError, match="lacks"):
+        size_block("chargepump", path, tables, tables / "pelgrom.json")

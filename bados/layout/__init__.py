@@ -22,7 +22,7 @@ def generate(cell, sizes_path, out_path):
     if sizes.name != cell:
         raise BadosError(f"sizes file {sizes_path} describes {sizes.name}, not {cell}")
     layout = chargepump.build(sizes)
-    gds.export(layout.design, out_path)
+    gds.export(layout.design, out_path, layout.names)
     return layout
 
 
@@ -30,6 +30,6 @@ def run(args):
     sizes_path = Path(args.sizes or f"design/sizes/{args.cell}.toml")
     out_path = Path(args.out or f"build/gds/{args.cell}.gds")
     layout = generate(args.cell, sizes_path, out_path)
-    devices = sum(len(group.parts) for group in layout.groups)
+    devices = len({part.name for group in layout.groups for part in group.parts})
     print(f"bados layout: {out_path} ({layout.width / 1000:.2f} x {layout.height / 1000:.2f} um, "
           f"{devices} devices in {len(layout.groups)} guard rings)")

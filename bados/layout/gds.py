@@ -14,8 +14,11 @@ PIN_PURPOSE = "pin"
 LABEL_PURPOSE = "label"
 
 
-def export(design, path):
-    """Write `design` as the only top cell of a GDS file at `path`"""
+def export(design, path, names=()):
+    """Write `design` as the only top cell of a GDS file at `path`.
+
+    `names` are (net, x, y) of texts that name internal nets on a met2 track; they make no port.
+    """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library = laygo2.object.database.Library(name="bados")
@@ -27,11 +30,11 @@ def export(design, path):
         raw = Path(folder) / "raw.gds"
         laygo2.interface.gds.export(library, filename=str(raw), cellname=design.name,
                                     layermapfile=str(layermap), scale=tech.UNIT)
-        finish(raw, path, design.name)
+        finish(raw, path, design.name, names)
     return path
 
 
-def finish(raw, path, cellname):
+def finish(raw, path, cellname, names=()):
     """Scale laygo2's output to 1 nm and put each pin text on the label purpose of its metal.
 
     laygo2 0.6.9 writes database units as microns and pin texts on layer 0, so both are
@@ -64,6 +67,10 @@ def finish(raw, path, cellname):
             raise BadosError(f"label {text.string} sits on no pin shape")
         layer = layout.layer(*tech.LAYERS[owners[0]][LABEL_PURPOSE])
         top.shapes(layer).insert(kdb.Text(text.string, kdb.Trans(text.x, text.y)))
+    # name the internal nets
+    layer = layout.layer(*tech.LAYERS["met2"][LABEL_PURPOSE])
+    for net, x, y in names:
+        top.shapes(layer).insert(kdb.Text(net, kdb.Trans(x, y)))
     options = kdb.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     layout.write(str(path), options)

@@ -1,17 +1,20 @@
 """Placement"""
 
-import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from bados.errors import BadosError
 from bados.layout import tech, templates
+from bados.layout.mirror import Mirror
 from bados.layout.tech import RULES, TRACK_PITCH
 from bados.layout.templates import Gate, Island
 
 R = RULES
 EDGE = tech.TAP_HEIGHT + R["diff_tap_space"]      # from a ring's outer edge to the diffusion inside
 ROW_CHOICES = (1, 3, 5, 7, 9, 11, 13, 15)         # rows of a common-centroid group
-SEARCH_LIMIT = 7                                  # centre units whose every order is tried
+AXIS_CLEARANCE = (tech.VIA1_PAD + R["met2_space"]) // 2   # of a track that shares its line with its image
+WRAP_CHOICES = (1, 2, 3)                          # rows of a group on the axis
+SIDE_CHOICES = (1, 2, 3, 4, 5, 6, 7, 8, 10, 12)    # rows of a group beside the core
+BLOCK_ORDER = {"": 0, "outer": 1, "inner": 2}     # of devices in a mirrored row, outside in
 
 
 @dataclass
@@ -38,6 +41,8 @@ class Row:
     tie: int = 0            # from the diffusion bottom down to the tap rung below
     sd_lines: dict = field(default_factory=dict)
     gate_lines: dict = field(default_factory=dict)
+    paired: set = field(default_factory=set)
+    split: set = field(default_factory=set)     # controls with a track in each half
     geometry: object = None
 
     def params(self, rail, model):
@@ -51,6 +56,7 @@ class Track:
     vias: list              # x of each via1
     x0: int
     x1: int
+    paired: bool = False    # shares its line with the track of its mirror image
 
 
 @dataclass
@@ -70,6 +76,14 @@ class Group:
     extensions: list = field(default_factory=list)   # met1 (x0, y0, x1, y1), group coordinates
     tracks: list = field(default_factory=list)
     free_lines: list = field(default_factory=list)   # lines that no track of the group takes
+    rank: int = 0                                    # place in the stack, mirrors outermost
+    place: str = "core"                              # "core" on the axis, or "side" beside the core
+    side: str = ""                                   # "left" or "right" of a side group
+    twin: object = None                              # the mirror image of a left side group
+    mirror: object = None                            # the cell's mirror, for a group on the axis
+    band: str = ""                                   # "top" or "bottom" above or below the outputs
+    variant: tuple = ()                              # (group, "side" or "core") of a placement choice
+    headroom: int = 0                                # room above the ring for lines across the cell
 
     @property
     def polarity(self):
@@ -159,8 +173,9 @@ def spread_order(counts):
 class MatchedPlan:
     """Common-centroid placement of devices that share their source.
 
-    The unit is a pair of fingers around a drain, so neighbouring units share a source. A device
-    with an odd finger count has one single finger, whose drain ends a diffusion island.
+    The unit is a pair of fingers around a drain, so neighbouring units share a source. Mirror
+    rows hold the same units in reverse order, so only the middle row can move a centroid. It
+    is a palindrome of units, with single fingers on islands of their own about its centre.
     """
 
     def __init__(self, parts, rail):
@@ -171,7 +186,6 @@ class MatchedPlan:
         self.length, self.width = parts[0].length, parts[0].width
         self.mos = tech.mos_class(parts[0].model)
         self.pitch = gate_pitch(self.mos, self.length)
-        self.total = sum(part.fingers for part in parts)
 
     def distribute(self, rows):
         """Pair units of each device per row, mirror-symmetric about the middle row"""
@@ -180,10 +194,12 @@ class MatchedPlan:
         load = [0] * rows
         for part in sorted(self.parts, key=lambda part: (-part.fingers, part.name)):
             pairs = part.fingers // 2
-            if pairs % 2:
-                counts[part.name][middle] += 1
-                load[middle] += 1
-                pairs -= 1
+            # an odd device keeps a pair unit in the middle row, where its single finger stands
+            if pairs % 2 or (part.fingers % 2 and pairs):
+                step = 1 if pairs % 2 else 2
+                counts[part.name][middle] += step
+                load[middle] += step
+                pairs -= step
             while pairs:
                 # two units go either to a pair of mirror rows or both to the middle row
                 choices = [(load[row], row) for row in range(middle)] + [(load[middle] + 1, middle)]
@@ -199,115 +215,127 @@ class MatchedPlan:
         """Pair units of the left half of a row; the right half mirrors them"""
         return [("pair", name) for name in spread_order({name: rows[row] // 2 for name, rows in counts.items()})]
 
-    def centre(self, counts, row, middle):
-        """Units with no mirror image in the row: odd pair units, and the single fingers of the middle row"""
-        units = [("pair", name) for name, rows in counts.items() if rows[row] % 2]
-        if row == middle:
-            units += [("single", part.name) for part in self.parts if part.fingers % 2]
-        return sorted(units, key=lambda unit: (unit[1], unit[0]))
+    def centre(self, counts, row):
+        """Odd pair units of an outer row; its mirror row holds them in reverse order"""
+        return [("pair", name) for name, rows in counts.items() if rows[row] % 2]
 
     def islands(self, sequence, dummies):
-        """Diffusion islands of a row of units, with (left, right) dummies at its ends"""
+        """Diffusion islands of a row of units, with (left, right) dummies at its ends.
+
+        A "pair" unit is two fingers around a drain. A single finger stands on an island of its
+        own, source left of its gate ("sd") or drain left ("ds"); a "dummy" island is tied to
+        the rail.
+        """
         rail, source = self.rail, self.source
         builder = IslandBuilder(self.length)
         dummy = Gate(rail, "", True)
         builder.start(rail)
         for _ in range(dummies[0]):
             builder.gate(dummy, rail)
-        if source != rail:
+        open_source = source == rail
+        if not open_source:
             builder.cut()
-            builder.start(source)
 
-        previous = None
         for kind, name in sequence:
-            part = self.by_name[name]
-            gate = Gate(part.gate, name)
-            if kind == "left":
-                if previous != "right":
-                    builder.cut()
-                builder.start(part.drain)
-                builder.gate(gate, source)
-            else:
-                if previous == "right":
+            if kind == "pair":
+                part = self.by_name[name]
+                gate = Gate(part.gate, name)
+                if not open_source:
                     builder.start(source)
                 builder.gate(gate, part.drain)
-                if kind == "right":
-                    builder.cut()
-                else:
-                    builder.gate(gate, source)
-            previous = kind
-        if previous == "right":
-            builder.start(source)
+                builder.gate(gate, source)
+                open_source = True
+                continue
+            builder.cut()
+            if kind == "dummy":
+                builder.start(rail)
+                builder.gate(dummy, rail)
+            else:
+                part = self.by_name[name]
+                gate = Gate(part.gate, name)
+                first, second = (source, part.drain) if kind == "sd" else (part.drain, source)
+                builder.start(first)
+                builder.gate(gate, second)
+            builder.cut()
+            open_source = False
 
-        if source != rail:
+        if source != rail or not open_source:
             builder.cut()
             builder.start(rail)
         for _ in range(dummies[1]):
             builder.gate(dummy, rail)
         return builder.finish()
 
-    def oriented(self, centre):
-        """Name the side of each single: drain right of the middle of the centre units, or left"""
-        result = []
-        for index, (kind, name) in enumerate(centre):
-            if kind == "single":
-                kind = "right" if index < (len(centre) - 1) / 2 else "left"
-            result.append((kind, name))
-        return result
+    def centre_units(self, counts, middle):
+        """Pair units of the left half of the middle row, and the units left of its centre, at
+        it and right of it.
 
-    def middle_error(self, islands):
-        """Largest and summed distance of the device centroids from the group centroid.
-
-        All rows are centred on one line and the mirror rows cancel, so only the fingers of the
-        middle row move a centroid.
+        Single fingers stand on islands of one width at levels 1, 2, ... either side of the
+        centre, so that a finger at level i lies i island pitches from it. One device with an
+        odd finger count stands at the centre, a one-finger device first. Another odd device
+        gives a pair unit to its single finger and stands at -(i + j), +i and +j, and the next
+        one at the mirror of those levels. An odd pair unit is split between the two sides of a
+        level. One-finger devices but one cannot be centred; they go in twos either side of the
+        lowest free levels, which keeps the centre of the group where it is. Every level is
+        filled on both sides, with dummies where no finger is left.
         """
-        positions, length = gate_positions(self.mos, islands)
-        offsets = {part.name: 0.0 for part in self.parts}
-        for gate, x in positions:
-            if not gate.dummy:
-                offsets[gate.device] += x - length / 2
-        group = sum(offsets.values()) / self.total
-        errors = [abs(offsets[part.name] / part.fingers - group) for part in self.parts]
-        return max(errors), sum(errors)
+        ones = [part.name for part in self.parts if part.fingers == 1]
+        odd = [part.name for part in self.parts if part.fingers % 2 and part.fingers > 1]
+        # one-finger devices go in twos either side of the centre, so the odd one out takes it
+        middle_device = ones[0] if len(ones) % 2 else (odd[0] if odd else None)
+        stranded = [name for name in ones if name != middle_device]
+        triplets = [name for name in odd if name != middle_device]
+        # a triplet takes one pair unit out of the middle row
+        units = {name: rows[middle] - (name in triplets) for name, rows in counts.items()}
+        half = [("pair", name) for name in spread_order({name: count // 2 for name, count in units.items()})]
+        odd_units = sorted(name for name, count in units.items() if count % 2)
+        if not ones and not odd:
+            centre = [("pair", odd_units.pop(0))] if odd_units else []
+            return half, [("sd", name) for name in odd_units][::-1], centre, [("ds", name) for name in odd_units]
+        centre = [("sd", middle_device)] if middle_device else []
+        slots = {}                  # signed level: device, "" for a dummy
+
+        def free(level):
+            return level not in slots and -level not in slots
+
+        # devices that cannot share the centre, nearest first
+        level = 1
+        for index in range(0, len(stranded), 2):
+            slots[-level] = stranded[index]
+            slots[level] = stranded[index + 1] if index + 1 < len(stranded) else ""
+            level += 1
+
+        for index in range(0, len(triplets), 2):
+            first, second = next((i, j) for j in range(2, 64) for i in range(1, j)
+                                 if free(i) and free(j) and free(i + j))
+            for sign, name in ((1, triplets[index]), (-1, triplets[index + 1] if index + 1 < len(triplets) else "")):
+                slots[-sign * (first + second)] = name
+                slots[sign * first] = name
+                slots[sign * second] = name
+        for name in odd_units:
+            level = next(level for level in range(1, 256) if free(level))
+            slots[-level], slots[level] = name, name
+        top = max([abs(level) for level in slots], default=0)
+        left = [("sd", slots[-level]) if slots.get(-level) else ("dummy", "") for level in range(top, 0, -1)]
+        right = [("ds", slots[level]) if slots.get(level) else ("dummy", "") for level in range(1, top + 1)]
+        return half, left, centre, right
 
     def middle_row(self, counts, middle, longest):
-        """Order and end dummies of the middle row with the smallest centroid error"""
-        half = self.half(counts, middle)
-        centre = self.centre(counts, middle, middle)
-        if len(centre) > SEARCH_LIMIT:
-            orders = [centre]
-        else:
-            # besides every order, a centre pair may split into two single fingers at both ends
-            orders = list(itertools.permutations(centre))
-            for index, (kind, name) in enumerate(centre):
-                if kind == "pair":
-                    rest = centre[:index] + centre[index + 1:]
-                    orders += [(("single", name),) + order + (("single", name),)
-                               for order in itertools.permutations(rest)]
-        best = None
-        for order in orders:
-            sequence = half + self.oriented(order) + half[::-1]
-            bare = row_length(self.mos, self.islands(sequence, (1, 1)))
-            extra = max(0, longest - bare) // self.pitch
-            for left in range(extra + 1):
-                dummies = (1 + left, 1 + extra - left)
-                error = self.middle_error(self.islands(sequence, dummies))
-                if best is None or error < best[0]:
-                    best = (error, sequence, dummies)
-        return best[1], best[2]
+        """Sequence of the middle row and its end dummies, as many at either end"""
+        half, left, centre, right = self.centre_units(counts, middle)
+        sequence = half + left + centre + right + half[::-1]
+        bare = row_length(self.mos, self.islands(sequence, (1, 1)))
+        extra = max(0, longest - bare) // self.pitch // 2
+        return sequence, (1 + extra, 1 + extra)
 
     def rows(self, count):
-        """Rows of the group in `count` rows, bottom to top.
-
-        Mirror rows hold the same units in reverse order, so their odd units cancel; the middle
-        row carries the single fingers.
-        """
+        """Rows of the group in `count` rows, bottom to top"""
         counts = self.distribute(count)
         middle = count // 2
         sequences = [None] * count
         for row in range(middle):
             half = self.half(counts, row)
-            sequences[row] = half + self.centre(counts, row, middle) + half[::-1]
+            sequences[row] = half + self.centre(counts, row) + half[::-1]
             sequences[count - 1 - row] = sequences[row][::-1]
         outer = [row_length(self.mos, self.islands(sequences[row], (1, 1))) for row in range(middle)]
         sequences[middle], middle_dummies = self.middle_row(counts, middle, max(outer, default=0))
@@ -327,7 +355,7 @@ class MatchedPlan:
 # Rows of unmatched devices
 def device_island(part, flip):
     columns = [part.source if (index % 2 == 0) != flip else part.drain for index in range(part.fingers + 1)]
-    return Island(part.length, columns, [Gate(part.gate, part.name) for _ in range(part.fingers)])
+    return Island(part.length, columns, [Gate(part.gate, part.name) for _ in range(part.fingers)], part.width)
 
 
 def narrow_end(mos, island, at_start):
@@ -344,23 +372,25 @@ def narrow_end(mos, island, at_start):
 
 def can_join(mos, left, right):
     """Two islands may share their end column where the net agrees and the gate bars keep apart"""
-    if left.columns[-1] != right.columns[0] or left.length != right.length:
+    if left.columns[-1] != right.columns[0] or (left.length, left.width) != (right.length, right.width):
         return False
     if left.gates[-1].net == right.gates[0].net:
         return True
     return not (narrow_end(mos, left, False) or narrow_end(mos, right, True))
 
 
-def unmatched_row(parts, rail):
-    mos = tech.mos_class(parts[0].model)
+def joined(left, right):
+    return Island(left.length, left.columns + right.columns[1:], left.gates + right.gates, left.width)
+
+
+def chain(mos, parts, rail):
+    """Islands of devices in order, each sharing its end column with the last where it can"""
     islands = []
     for part in parts:
         options = [device_island(part, False), device_island(part, True)]
         joinable = [option for option in options if islands and can_join(mos, islands[-1], option)]
         if joinable:
-            option = joinable[0]
-            islands[-1] = Island(option.length, islands[-1].columns + option.columns[1:],
-                                 islands[-1].gates + option.gates)
+            islands[-1] = joined(islands[-1], joinable[0])
             continue
         # the rail at the outer ends lets the end dummies share the diffusion
         if not islands:
@@ -368,55 +398,220 @@ def unmatched_row(parts, rail):
         else:
             options.sort(key=lambda option: option.columns[-1] != rail)
         islands.append(options[0])
-
-    # end dummies, on the same diffusion where the end column is the rail and apart otherwise
-    dummy = Gate(rail, "", True)
-    first = islands[0]
-    if first.columns[0] == rail:
-        islands[0] = Island(first.length, [rail] + first.columns, [dummy] + first.gates)
-    else:
-        islands.insert(0, Island(first.length, [rail, rail], [dummy]))
-    last = islands[-1]
-    if last.columns[-1] == rail:
-        islands[-1] = Island(last.length, last.columns + [rail], last.gates + [dummy])
-    else:
-        islands.append(Island(last.length, [rail, rail], [dummy]))
     return islands
 
 
+def reflected(island, mirror):
+    """The island seen in the mirror: columns reversed, each net and device by its image"""
+    gates = [Gate(mirror.image(gate.net), mirror.partner(gate.device) if gate.device else "", gate.dummy)
+             for gate in reversed(island.gates)]
+    return Island(island.length, [mirror.image(net) for net in reversed(island.columns)], gates, island.width)
+
+
+def add_end_dummies(islands, rail):
+    """End dummies, on the same diffusion where the end column is the rail and apart otherwise"""
+    dummy = Gate(rail, "", True)
+    first = islands[0]
+    if first.columns[0] == rail:
+        islands[0] = Island(first.length, [rail] + first.columns, [dummy] + first.gates, first.width)
+    else:
+        islands.insert(0, Island(first.length, [rail, rail], [dummy], first.width))
+    last = islands[-1]
+    if last.columns[-1] == rail:
+        islands[-1] = Island(last.length, last.columns + [rail], last.gates + [dummy], last.width)
+    else:
+        islands.append(Island(last.length, [rail, rail], [dummy], last.width))
+    return islands
+
+
+def mirrored_row(left, centre, rail, mirror):
+    """A row symmetric about its middle: `left` outer to inner, the images of `left` on the right.
+
+    The halves share a column with the middle devices only where both sides can, so that the
+    row stays a mirror image in its geometry.
+    """
+    model = (left + centre)[0].model
+    mos = tech.mos_class(model)
+    outer = chain(mos, left, rail)
+    middle = chain(mos, centre, rail)
+    inner = [reflected(island, mirror) for island in reversed(outer)]
+    if outer and middle and can_join(mos, outer[-1], middle[0]) and can_join(mos, middle[-1], inner[0]):
+        middle[0] = joined(outer.pop(), middle[0])
+        middle[-1] = joined(middle[-1], inner.pop(0))
+    elif outer and not middle and can_join(mos, outer[-1], inner[0]):
+        inner[0] = joined(outer.pop(), inner[0])
+    return add_end_dummies(outer + middle + inner, rail)
+
+
+def split_rows(parts, count):
+    """Fingers of `parts`, in order, cut into `count` runs of near-equal length"""
+    total = sum(part.fingers for part in parts)
+    runs = [[] for _ in range(count)]
+    done = 0
+    for part in parts:
+        left = part.fingers
+        while left:
+            row = min(count - 1, done * count // total)
+            room = (row + 1) * total // count - done if row < count - 1 else left
+            take = max(1, min(left, room))
+            runs[row].append(replace(part, fingers=take))
+            done += take
+            left -= take
+    return runs
+
+
+def nearest_first(parts, mirror):
+    """Devices nearest an output first"""
+    def distance(part):
+        return min(mirror.distances.get(getattr(part, key), 0) for key in ("drain", "source", "gate"))
+    return sorted(parts, key=lambda part: (distance(part), part.name))
+
+
+def unmatched_rows(members, rail, mirror, count):
+    """The devices in `count` rows, each symmetric about the axis.
+
+    The devices nearest an output lie outermost, next to the bus, so that the tracks of the
+    outputs are short. Drivers stand inside the other devices, those of the outer block first.
+    """
+    blocks = mirror.families.blocks
+    left = nearest_first([part for part in members if mirror.device_side(part.name) == "left"], mirror)
+    left.sort(key=lambda part: BLOCK_ORDER[blocks.get(part.name, "")])
+    centre = [part for part in members if mirror.device_side(part.name) == "centre"]
+    count = max(1, min(count, sum(part.fingers for part in left + centre)))
+    outer = split_rows(left, count) if left else [[]] * count
+    middle = split_rows(centre, count) if centre else [[]] * count
+    return [Row(max(part.width for part in outer[index] + middle[index]),
+                mirrored_row(outer[index], middle[index], rail, mirror))
+            for index in range(count) if outer[index] or middle[index]]
+
+
+def side_rows(members, rail, mirror, count):
+    """The devices of one side of the axis in `count` rows, those nearest an output next to the bus"""
+    mos = tech.mos_class(members[0].model)
+    ordered = nearest_first(members, mirror)[::-1]
+    count = max(1, min(count, sum(part.fingers for part in members)))
+    return [Row(max(part.width for part in run), add_end_dummies(chain(mos, run, rail), rail))
+            for run in split_rows(ordered, count) if run]
+
+
+def reflected_rows(rows, mirror):
+    return [Row(row.width, [reflected(island, mirror) for island in reversed(row.islands)]) for row in rows]
+
+
 # Groups
-def plan_groups(parts):
+def is_decap(part):
+    """A MOS capacitor: drain, source and body on one rail, the gate on the decoupled node"""
+    return part.drain == part.source == part.body != part.gate
+
+
+def halves(members, mirror):
+    """Devices of a group split across the axis: each device on its own side, the others halved"""
+    left, right = [], []
+    for part in members:
+        side = mirror.device_side(part.name)
+        if side == "left":
+            left.append(part)
+        elif side == "right":
+            right.append(part)
+        else:
+            left.append(replace(part, fingers=part.fingers - part.fingers // 2))
+            if part.fingers // 2:
+                right.append(replace(part, fingers=part.fingers // 2))
+    return left, right
+
+
+def twin_rows(rows, left, right, mirror, rail):
+    """Rows of the right half, the mirror image of the left's; a finger too many becomes a dummy"""
+    rows = reflected_rows(rows, mirror)
+    surplus = {part.name: part.fingers for part in left if mirror.device_side(part.name) == "centre"}
+    for part in right:
+        if part.name in surplus:
+            surplus[part.name] -= part.fingers
+    for row in rows:
+        for island in row.islands:
+            for index, gate in enumerate(island.gates):
+                if surplus.get(gate.device, 0) > 0:
+                    surplus[gate.device] -= 1
+                    island.gates[index] = Gate(rail, "", True)
+    return rows
+
+
+def plan_groups(parts, mirror=None):
     """Guard-ringed groups, top to bottom: PMOS first, the mirrors outermost.
 
     A named group whose devices share source, finger width and length is placed common-centroid.
+    The other devices are placed in rows that mirror each about the cell's axis. Decoupling
+    capacitors outside a named group form a group of their own, offered to the floorplan both
+    whole, on the axis, and as two halves either side of the core.
     """
+    mirror = mirror or Mirror()
     keyed = {}
     for part in parts:
-        keyed.setdefault((part.group, part.model), []).append(part)
+        name = part.group or f"{part.model}_{'decap' if is_decap(part) else 'misc'}"
+        keyed.setdefault((name, part.model), []).append(part)
     groups = []
     for (name, model), members in keyed.items():
         rails = {part.body for part in members}
         if len(rails) != 1:
-            raise BadosError(f"group {name or model} mixes bodies {sorted(rails)}")
+            raise BadosError(f"group {name} mixes bodies {sorted(rails)}")
         rail = rails.pop()
-        matched = (bool(name) and len(members) > 1 and len({part.source for part in members}) == 1
+        named = bool(members[0].group)
+        matched = (named and len(members) > 1 and len({part.source for part in members}) == 1
                    and len({(part.width, part.length) for part in members}) == 1)
-        group = Group(name or f"{model}_misc", model, rail, matched, members)
+        rank = 0 if matched else (2 if named else (1 if name.endswith("_decap") else 3))
+        if not named and name.endswith("_decap") and mirror.pair:
+            # split either side of the core, or whole on the axis, as the floorplan finds best
+            left, right = halves(members, mirror)
+            group = Group(name + "_left", model, rail, False, left, rank=rank, place="side", side="left",
+                          variant=(name, "side"))
+            twin = Group(name + "_right", model, rail, False, right, rank=rank, place="side", side="right",
+                         variant=(name, "side"))
+            for count in SIDE_CHOICES:
+                rows = side_rows(left, rail, mirror, count)
+                if all(rows != other for other in group.options.values()):
+                    group.options[count] = rows
+                    twin.options[count] = twin_rows(rows, left, right, mirror, rail)
+            group.twin = twin
+            whole = Group(name, model, rail, False, members, rank=rank, mirror=mirror, variant=(name, "core"))
+            for count in SIDE_CHOICES:
+                rows = unmatched_rows(members, rail, mirror, count)
+                if all(rows != other for other in whole.options.values()):
+                    whole.options[count] = rows
+            groups += [group, twin, whole]
+            continue
+        group = Group(name, model, rail, matched, members, rank=rank)
+        if not matched and mirror.pair:
+            group.mirror = mirror
         if matched:
             plan = MatchedPlan(members, rail)
             units = sum(part.fingers // 2 + part.fingers % 2 for part in members)
             group.options = {rows: plan.rows(rows) for rows in ROW_CHOICES if rows <= units}
-            group.rows = group.options[1]
         else:
-            for width in sorted({part.width for part in members}):
-                group.rows.append(Row(width, unmatched_row([part for part in members if part.width == width], rail)))
+            # a group that holds an output keeps one row, where its lines can keep apart, and so
+            # does a group of drivers, whose blocks must stand side by side
+            holds_output = any(net in mirror.pair for part in members
+                               for net in (part.drain, part.gate, part.source))
+            holds_drivers = any(part.name in mirror.families.blocks for part in members)
+            for count in WRAP_CHOICES[:1] if holds_output or holds_drivers else WRAP_CHOICES:
+                rows = unmatched_rows(members, rail, mirror, count)
+                if all(rows != other for other in group.options.values()):
+                    group.options[count] = rows
         groups.append(group)
+    for group in groups:
+        group.rows = group.options[min(group.options)]
 
     def order(group):
-        rank = 0 if group.matched else (1 if group.parts[0].group else 2)
-        return (0, rank) if group.polarity == "p" else (1, -rank)
+        key = (group.rank, groups.index(group))
+        return (0, key) if group.polarity == "p" else (1, tuple(-value for value in key))
 
-    return sorted(groups, key=order)
+    groups = sorted(groups, key=order)
+
+    # the links of the control inputs cross the cell above the first group of drivers
+    links = len(mirror.families.linked())
+    drivers = [group for group in groups if any(part.name in mirror.families.blocks for part in group.parts)]
+    if links and drivers:
+        drivers[0].headroom = (links - 1) * TRACK_PITCH
+    return groups
 
 
 def lines_between(low, high):
@@ -439,6 +634,96 @@ def row_nets(row, rail):
     return sd, gates
 
 
+def line_items(row, group):
+    """Nets of the row's source/drain lines and gate lines, as tuples that each take one line.
+
+    In a row that mirrors about the axis, a left net and its image share a line where each
+    lies wholly on its own side, so that the lines next to either are the images of each other.
+    A control input and its image share a line where they reach both halves, one outside the
+    other in each, as the blocks of drivers stand; row.split then holds both.
+    """
+    sd, gates = row_nets(row, group.rail)
+    mirror = group.mirror
+    row.split = set()
+    if mirror is None:
+        return [(net,) for net in sd], [(net,) for net in gates]
+    geometry = templates.row_geometry(dict(row.params(group.rail, group.model), tie=0))
+    centre = geometry.length / 2
+    spots = {}
+    for column in geometry.columns:
+        spots.setdefault(("sd", column.net), []).append(column.x)
+    for run in geometry.runs:
+        spots.setdefault(("gate", run.net), []).append((run.bar[0] + run.bar[2]) / 2)
+
+    families = mirror.families
+
+    def nested(first, second):
+        """True where the two controls keep apart in each half, the one that reaches the bus outside"""
+        for half, outward in (("left", -1), ("right", 1)):
+            xs = {net: [outward * (x - centre) for x in spots["gate", net] if (x > centre) == (outward > 0)]
+                  for net in (first, second)}
+            present = [net for net in xs if xs[net]]
+            if any(x < AXIS_CLEARANCE for net in present for x in xs[net]):
+                return False
+            routes = {net: families.routes.get((net, half)) for net in present}
+            if None in routes.values():
+                return False
+            if len(present) < 2:
+                continue
+            if sorted(routes.values()) != ["bus", "local"]:
+                return False
+            outer = next(net for net in present if routes[net] == "bus")
+            inner = first if outer == second else second
+            if min(xs[outer]) - max(xs[inner]) < 2 * AXIS_CLEARANCE:
+                return False
+        return True
+
+    def items(kind, nets):
+        result, done = [], set()
+        for net in nets:
+            if net in done:
+                continue
+            image = mirror.image(net)
+            if (kind == "gate" and net in families.controls and image in families.controls and image != net
+                    and image in nets and nested(net, image)):
+                result.append(tuple(sorted((net, image), key=lambda name: mirror.net_side(name) != "left")))
+                done |= {net, image}
+                row.split |= {net, image}
+                continue
+            left, right = (net, mirror.image(net)) if mirror.net_side(net) == "left" else (mirror.image(net), net)
+            if (mirror.net_side(left) == "left" and right in nets and left in nets
+                    and max(spots[kind, left]) < centre - AXIS_CLEARANCE
+                    and min(spots[kind, right]) > centre + AXIS_CLEARANCE):
+                result.append((left, right))
+                done |= {left, right}
+            else:
+                result.append((net,))
+                done.add(net)
+        return result
+
+    def rank(item):
+        """Order of lines away from the gate bars: a family's nets, other nets, pairs, nets of
+        the axis, outputs"""
+        if any(families.family(net) is not None for net in item):
+            return 0
+        if any(net in mirror.pair for net in item):
+            return 4
+        if len(item) == 1 and mirror.net_side(item[0]) == "centre":
+            return 3
+        return 2 if len(item) == 2 else 1
+
+    return items("sd", sd), sorted(items("gate", gates), key=rank)
+
+
+def line_class(item, mirror):
+    """Where a source/drain line goes in a row that holds a family's nets: the family's nets
+    first, then the other nets and the nets of the axis last, so that a family never lies
+    beside a net that both families share"""
+    if any(mirror.families.family(net) is not None for net in item):
+        return 0
+    return 2 if len(item) == 1 and mirror.net_side(item[0]) == "centre" else 1
+
+
 def stack_rows(group):
     """Rows, routing lines and tap rungs of a group, bottom to top, from the bottom of its ring.
 
@@ -447,14 +732,14 @@ def stack_rows(group):
     lines, so every row has the same lines.
     """
     reach = tech.VIA1_PAD // 2
-    needs = [row_nets(row, group.rail) for row in group.rows]
+    needs = [line_items(row, group) for row in group.rows]
     most_sd = max(len(sd) for sd, _ in needs)
     most_gates = max(len(gates) for _, gates in needs)
     group.rungs = []
     rung = 0
     pattern = None
     for row, (sd, gates) in zip(group.rows, needs):
-        extent = templates.row_extent(row.width)
+        extent = templates.row_extent(row.width, min(island.width or row.width for island in row.islands))
         count_sd = most_sd if group.matched else len(sd)
         count_gates = most_gates if group.matched else len(gates)
         low = rung + tech.TAP_MET1[1] + R["met1_space"] + reach
@@ -475,11 +760,17 @@ def stack_rows(group):
                 pattern = (bottom - rung, tech.snap_up(top - rung, TRACK_PITCH))
             top = rung + pattern[1]
 
-        # the nets with most columns take the lines over the diffusion
-        columns = {net: sum(island.columns.count(net) for island in row.islands) for net in sd}
-        ranked = sorted(sd, key=lambda net: -columns[net])
-        row.sd_lines = dict(zip(ranked, sd_lines[:count_sd]))
-        row.gate_lines = dict(zip(gates, gate_lines))
+        # the nets with most columns take the lines over the diffusion; an output pair takes the
+        # lowest, which has one other line beside it
+        columns = {item: sum(island.columns.count(item[0]) for island in row.islands) for item in sd}
+        outputs = set(group.mirror.pair) if group.mirror else set()
+        classes = {item: 0 for item in sd}
+        if group.mirror and any(line_class(item, group.mirror) == 0 for item in sd):
+            classes = {item: line_class(item, group.mirror) for item in sd}
+        ranked = sorted(sd, key=lambda item: (bool(outputs & set(item)), classes[item], -columns[item]))
+        row.sd_lines = {net: line for item, line in zip(ranked, sd_lines[:count_sd]) for net in item}
+        row.gate_lines = {net: line for item, line in zip(gates, gate_lines) for net in item}
+        row.paired = {net for item in sd + gates if len(item) == 2 for net in item}
         row.y = bottom
         row.tie = bottom - rung
         if rung:
@@ -498,7 +789,7 @@ def build_group(group):
     longest = max(lengths)
     group.width = longest + 2 * EDGE
     for row, length in zip(group.rows, lengths):
-        row.x = EDGE + (tech.snap((longest - length) / 2) if group.matched else 0)
+        row.x = EDGE + tech.snap((longest - length) / 2)
         row.geometry = templates.row_geometry(row.params(rail, group.model))
 
     half_strip = tech.STRIP_WIDTH // 2
@@ -515,15 +806,17 @@ def build_group(group):
             low = min(row.y + column.strip[0], line - reach)
             high = max(row.y + column.strip[1], line + reach)
             group.extensions.append((x - half_strip, low, x + half_strip, high))
-            pins.setdefault((column.net, line), []).append(x)
+            pins.setdefault((column.net, line, None), []).append(x)
         # gate bars reach up to their line
         for run in row.geometry.runs:
             line = row.gate_lines[run.net]
             x = row.x + tech.snap((run.bar[0] + run.bar[2]) / 2)
             group.extensions.append((x - reach, row.y + run.bar[1], x + reach, max(line + reach, row.y + run.bar[3])))
-            pins.setdefault((run.net, line), []).append(x)
-        for (net, line), xs in pins.items():
-            group.tracks.append(Track(net, line, sorted(xs), min(xs) - reach, max(xs) + reach))
+            # a split control takes one track in each half of the row
+            half = (row.x + row.geometry.length / 2 < x) if run.net in row.split else None
+            pins.setdefault((run.net, line, half), []).append(x)
+        for (net, line, *_), xs in pins.items():
+            group.tracks.append(Track(net, line, sorted(xs), min(xs) - reach, max(xs) + reach, net in row.paired))
             used.add(line)
     margin = reach + tech.TAP_MET1[0]
     group.free_lines = [line for line in lines_between(margin, group.height - margin) if line not in used]
@@ -536,6 +829,6 @@ def gate_centres(group):
     for row in group.rows:
         for shape in row.geometry.gates:
             x = group.x + row.x + (shape.x0 + shape.x1) / 2
-            y = group.y + row.y + row.width / 2
+            y = group.y + row.y + (shape.width or row.width) / 2
             centres.setdefault("" if shape.gate.dummy else shape.gate.device, []).append((x, y))
     return centres

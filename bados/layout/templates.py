@@ -23,10 +23,14 @@ class Gate:
 
 @dataclass
 class Island:
-    """One continuous diffusion: columns[i] and columns[i + 1] sit either side of gates[i]"""
+    """One continuous diffusion: columns[i] and columns[i + 1] sit either side of gates[i].
+
+    An island with a width of its own is narrower than its row and sits on the row's bottom edge.
+    """
     length: int
     columns: list
     gates: list
+    width: int = 0
 
     def __post_init__(self):
         if len(self.columns) != len(self.gates) + 1 or not self.gates:
@@ -45,6 +49,7 @@ class GateShape:
     gate: Gate
     x0: int
     x1: int
+    width: int = 0
 
 
 @dataclass
@@ -103,13 +108,14 @@ def row_geometry(params):
     tap_li_bottom = -tie + tech.TAP_LI[0]
     tap_met1_bottom = -tie + tech.TAP_MET1[0]
 
-    # contact column across the finger width
-    licon_lows = contact_column(width)
-    li_y0 = licon_lows[0] - R["li_licon_enclosure_end"]
-    li_y1 = licon_lows[-1] + licon + R["li_licon_enclosure_end"]
-    mcon_lows = spread(li_y0, li_y1, R["mcon"], tech.COLUMN_MCON_PITCH)
-    strip_y0 = mcon_lows[0] - R["met1_mcon_enclosure_end"]
-    strip_y1 = mcon_lows[-1] + R["mcon"] + R["met1_mcon_enclosure_end"]
+    # contact columns across each finger width
+    columns = {}
+    for island in islands:
+        own = island.width or width
+        if not R["mos_width_min"] <= own <= width:
+            raise BadosError(f"finger width {own} nm is under the {R['mos_width_min']} nm minimum or over its row's")
+        columns[own] = column_contacts(own)
+    li_y0 = min(contacts[1][0] for contacts in columns.values())
 
     # gate bar above the diffusion, clear of the dummy gate ends
     bar_y0 = width + R["poly_endcap"] + R["poly_space"]
@@ -129,6 +135,8 @@ def row_geometry(params):
         if island_index:
             x += tech.ISLAND_GAP
         length = island.length
+        own = island.width or width
+        licon_lows, (li_y0, li_y1), mcon_lows, (strip_y0, strip_y1) = columns[own]
         if length < mos.length_min:
             raise BadosError(f"gate length {length} nm is under the {mos.length_min} nm minimum of {mos.model}")
         left = x
@@ -137,7 +145,7 @@ def row_geometry(params):
             if index:
                 gate = island.gates[index - 1]
                 gate_x0 = column_x + licon + mos.gate_licon_space
-                geometry.gates.append(GateShape(gate, gate_x0, gate_x0 + length))
+                geometry.gates.append(GateShape(gate, gate_x0, gate_x0 + length, own))
                 column_x = gate_x0 + length + mos.gate_licon_space
             strip = (strip_y0, strip_y1)
             if net == rail:
@@ -149,7 +157,7 @@ def row_geometry(params):
             for low in mcon_lows:
                 box(shapes, "mcon", column_x, low, column_x + licon, low + licon)
         right = column_x + licon + enclosure
-        box(shapes, "diff", left, 0, right, width)
+        box(shapes, "diff", left, 0, right, own)
         x = right
     geometry.length = x
     box(shapes, mos.implant, -R["implant_enclosure"], -R["implant_enclosure"],
@@ -220,10 +228,19 @@ def row_geometry(params):
     return geometry
 
 
-def row_extent(width):
-    """Heights that the stacking of rows needs, from the bottom of the diffusion"""
+def column_contacts(width):
+    """licon lows, li1 span, mcon lows and met1 strip span of a contact column over a diffusion"""
     licon_lows = contact_column(width)
     li_y0 = licon_lows[0] - R["li_licon_enclosure_end"]
+    li_y1 = licon_lows[-1] + R["licon"] + R["li_licon_enclosure_end"]
+    mcon_lows = spread(li_y0, li_y1, R["mcon"], tech.COLUMN_MCON_PITCH)
+    strip = (mcon_lows[0] - R["met1_mcon_enclosure_end"], mcon_lows[-1] + R["mcon"] + R["met1_mcon_enclosure_end"])
+    return licon_lows, (li_y0, li_y1), mcon_lows, strip
+
+
+def row_extent(width, narrowest=None):
+    """Heights that the stacking of rows needs, from the bottom of the diffusion"""
+    li_y0 = min(column_contacts(own)[1][0] for own in {width, narrowest or width})
     pad_licon_y1 = min(li_y0 - R["li_space"] - R["li_licon_enclosure_end"], -R["poly_licon_diff_space"])
     pad_licon_y0 = pad_licon_y1 - R["licon"]
     bar_licon_y0 = width + R["poly_endcap"] + R["poly_space"] + R["licon_poly_enclosure"]

@@ -3,10 +3,15 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from bados.errors import BadosError
 from bados.lut import load_table
 from bados.pelgrom import read_coefficients
 from bados.sizes import Device, Sizes
+
+
+MAX_WIDTH = 1000.0
 
 
 @dataclass
@@ -127,6 +132,13 @@ def round_up(value, multiple):
     return int(math.ceil(value / multiple - 1e-9)) * multiple
 
 
+def whole_fingers(value, what):
+    fingers = value
+    if abs(fingers - round(fingers)) > 1e-9 or round(fingers) < 1:
+        raise BadosError(f"{what} must be a whole number of mirror fingers")
+    return int(round(fingers))
+
+
 def size_cascode(table, gm_id, finger_width, vsb, vds, current, multiple, lengths, mirror, drift, swing):
     """Shortest cascode that holds the current within drift over the hold range"""
     for length in lengths:
@@ -139,159 +151,352 @@ def size_cascode(table, gm_id, finger_width, vsb, vds, current, multiple, length
         gmbs = table.lookup("gmbs_w", length, VGS=vgs, VDS=vds, VSB=vsb, finger_width=finger_width) * width
         gds = table.lookup("gds_w", length, VGS=vgs, VDS=vds, VSB=vsb, finger_width=finger_width) * width
         vdsat = table.lookup("vdsat", length, VGS=vgs, VDS=vds, VSB=vsb, finger_width=finger_width)
+        cdd = table.lookup("cdd_w", length, VGS=vgs, VDS=vds, VSB=vsb, finger_width=finger_width) * width
         output_resistance = (1.0 + (gm + gmbs) / mirror.gds) / gds + 1.0 / mirror.gds
         change = 100.0 * 2.0 * swing / (output_resistance * current)
         if change <= drift:
-            return {"length": length, "fingers": fingers, "vgs": vgs, "vdsat": vdsat,
-                    "rout": output_resistance, "drift_pct": change}
+            return {"length": length, "fingers": fingers, "finger_width": finger_width, "vgs": vgs,
+                    "vdsat": vdsat, "rout": output_resistance, "drift_pct": change, "cdd": cdd}
     raise BadosError(f"no cascode length up to {lengths[-1]} um holds the pump current within {drift} %")
 
 
-def size_switch(table, finger_width, length, vgs, vsb, drop, current, multiple):
-    id_w = table.lookup("id_w", length, VGS=vgs, VDS=drop, VSB=vsb, finger_width=finger_width)
-    return round_up(current / id_w / finger_width, multiple)
+def cascode_vgs(table, cascode, current, node):
+    """Gate-source voltage of a cascode whose source sits at node"""
+    id_w = current / (cascode["fingers"] * cascode["finger_width"])
+    return table.vgs_for("id_w", id_w, cascode["length"], 0.3, node, cascode["finger_width"])
 
 
-def diode_length(table, finger_width, vgs, current, lengths):
-    """Length of a one-finger diode that carries current at vgs"""
-    low, high = math.log(lengths[0]), math.log(lengths[-1])
-
-    def excess(log_length):
-        length = math.exp(log_length)
-        return table.lookup("id_w", length, VGS=vgs, VDS=vgs, finger_width=finger_width) * finger_width - current
-
-    if excess(low) < 0 or excess(high) > 0:
-        raise BadosError(f"no {table.device} diode of {finger_width} um carries {current * 1e6:.1f} uA at {vgs:.3f} V")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return round(round(math.exp(0.5 * (low + high)) / 0.05) * 0.05, 3)
+def diode_vgs(table, finger_width, length, current):
+    """Gate-source voltage of a one-finger diode carrying current"""
+    vgs = 0.8
+    for _ in range(4):
+        vgs = table.vgs_for("id_w", current / finger_width, length, vgs, 0.0, finger_width)
+    return vgs
 
 
-def inverter_fingers(ntable, ptable, spec, vdd):
-    """PMOS fingers that bring the self-biased inverter nearest to vdd/2"""
-    vcm = spec["vcm"]
-    width, length = vcm["finger_width"], vcm["length"]
+def mirror_node(table, cascode, current, gate):
+    """Source voltage of a cascode whose gate sits at gate: the mirror drain"""
+    width = cascode["fingers"] * cascode["finger_width"]
+    low, high = 0.0, 0.6
+    for points in (61, 31):
+        grid = np.linspace(low, high, points)
+        vgs = np.clip(gate - grid, 0.0, float(table.axes["vgs"][-1]))
+        flow = table.lookup("id_w", cascode["length"], VGS=vgs, VDS=0.3, VSB=grid,
+                            finger_width=cascode["finger_width"]) * width
+        # the cascode carries more than the current while its source is low
+        node = crossing(grid, current - flow)
+        if node is None:
+            return 0.0 if flow[0] <= current else high
+        step = grid[1] - grid[0]
+        low, high = max(node - step, 0.0), min(node + step, 0.6)
+    return float(node)
+
+
+def headroom(corner, mirror_table, cascode_table, mirror, cascode, current, node, edge, drop):
+    """Margins above VDSAT of mirror and cascode at one end of the hold range"""
+    per_width = current / (mirror.fingers * mirror.finger_width)
+    vgs = mirror_table.vgs_for("id_w", per_width, mirror.length, max(node, 0.05), 0.0, mirror.finger_width)
+    mirror_vdsat = mirror_table.lookup("vdsat", mirror.length, VGS=vgs, VDS=max(node, 0.05),
+                                       finger_width=mirror.finger_width)
+    cascode_vdsat = cascode_table.lookup(
+        "vdsat", cascode["length"], VGS=cascode_vgs(cascode_table, cascode, current, node),
+        VDS=0.3, VSB=node, finger_width=cascode["finger_width"])
+    return {"node": node, "mirror_margin": node - mirror_vdsat,
+            "cascode_margin": edge - drop - node - cascode_vdsat}
+
+
+def crossing(grid, values):
+    """First point where values, sampled on grid, cross zero from below, linearly interpolated"""
+    above = np.flatnonzero(values >= 0)
+    if len(above) == 0 or above[0] == 0:
+        return None
+    k = above[0]
+    return grid[k - 1] + (grid[k] - grid[k - 1]) * -values[k - 1] / (values[k] - values[k - 1])
+
+
+def biased_diode(table, finger_width, length, feed):
+    """Gate-source voltage and current of a diode fed by feed(corner, vgs), which falls as vgs rises"""
+    low, high = 0.05, float(table.axes["vgs"][-1])
+    for points in (241, 41):
+        grid = np.linspace(low, high, points)
+        diode = table.lookup("id_w", length, VGS=grid, VDS=grid, finger_width=finger_width) * finger_width
+        vgs = crossing(grid, diode - feed(table.corner, grid))
+        if vgs is None:
+            raise BadosError(f"no {table.device} diode of {finger_width} x {length} um settles on its feed")
+        step = grid[1] - grid[0]
+        low, high = max(vgs - step, grid[0]), min(vgs + step, grid[-1])
+    return float(vgs), float(feed(table.corner, vgs))
+
+
+def choose_diode(tables, mirror, cascode, current, feed, finger_width, lengths, edges, drop):
+    """Diode length that keeps mirror and cascode furthest above VDSAT at the worst corner.
+
+    edges gives, per corner, the distance from the rail to the nearer end of the hold range, and
+    feed(corner, vgs) the current that the diode draws at that gate-source voltage.
+    """
+    candidates = sorted({round(round(lengths[0] * (lengths[-1] / lengths[0]) ** (step / 120) / 0.05) * 0.05, 3)
+                         for step in range(121)})
     best = None
-    for fingers in range(1, vcm["max_pmos_fingers"] + 1):
-        low, high = 0.3, vdd - 0.3
-        for _ in range(50):
-            middle = 0.5 * (low + high)
-            sink = ntable.lookup("id_w", length, VGS=middle, VDS=middle, finger_width=width) * vcm["nmos_fingers"]
-            source = ptable.lookup("id_w", length, VGS=vdd - middle, VDS=vdd - middle, finger_width=width) * fingers
-            if sink > source:
-                high = middle
-            else:
-                low = middle
-        if best is None or abs(middle - vdd / 2) < abs(best[1] - vdd / 2):
-            best = (fingers, middle)
-    return best
+    for length in candidates:
+        if length < lengths[0] or length > lengths[-1]:
+            continue
+        margins = {}
+        try:
+            for corner, table in tables.items():
+                gate, _ = biased_diode(table, finger_width, length, feed)
+                node = mirror_node(table, cascode, current, gate)
+                margins[corner] = headroom(corner, table, table, mirror, cascode, current, node, edges[corner], drop)
+        except BadosError:
+            continue
+        worst = min(min(m["mirror_margin"], m["cascode_margin"]) for m in margins.values())
+        if best is None or worst > best[0]:
+            best = (worst, round(length, 3), margins)
+    if best is None:
+        raise BadosError(f"no {mirror.model} cascode bias diode of {finger_width} um fits the swept lengths")
+    return best[1], best[2]
+
+
+def size_switch(table, finger_width, length, vgs, vsb, drop, current):
+    """Fingers that pass current with at most drop across the switch"""
+    id_w = table.lookup("id_w", length, VGS=vgs, VDS=drop, VSB=vsb, finger_width=finger_width)
+    return round_up(current / id_w / finger_width, 1)
+
+
+def switch_capacitance(table, finger_width, length, fingers, vgs, vsb, drop):
+    """Capacitance that one switch adds to its source node while on: gate-source and junction"""
+    width = finger_width * fingers
+    cgs = table.lookup("cgs_w", length, VGS=vgs, VDS=drop, VSB=vsb, finger_width=finger_width)
+    cdd = table.lookup("cdd_w", length, VGS=0.0, VDS=drop, VSB=vsb, finger_width=finger_width)
+    return width * (cgs + cdd)
+
+
+def size_driver(ntable, ptable, load, vdd, edge, finger_width, length, ratio, turn_on, pull_down_turns_on):
+    """Inverter that swings load over the supply within the edge time, its turning-on side stronger.
+
+    The side that turns the switch on is turn_on times stronger, so each pair makes before it
+    breaks and its steering node never floats while both gates cross.
+    Returns the NMOS and PMOS fingers and the falling and rising edge times, the inverter's own
+    drain capacitance counted in the edges.
+    """
+    pull_down = ntable.lookup("id_w", length, VGS=vdd, VDS=vdd / 2, finger_width=finger_width) * finger_width
+    pull_up = ptable.lookup("id_w", length, VGS=vdd, VDS=vdd / 2, finger_width=finger_width) * finger_width
+    nfingers = max(1, math.ceil(load * vdd / (edge * pull_down) - 1e-9))
+    pfingers = nfingers * ratio
+    if pull_down_turns_on:
+        nfingers *= turn_on
+    else:
+        pfingers *= turn_on
+    own = finger_width * (
+        nfingers * ntable.lookup("cdd_w", length, VGS=vdd / 2, VDS=vdd / 2, finger_width=finger_width)
+        + pfingers * ptable.lookup("cdd_w", length, VGS=vdd / 2, VDS=vdd / 2, finger_width=finger_width))
+    total = load + own
+    return nfingers, pfingers, total * vdd / (nfingers * pull_down), total * vdd / (pfingers * pull_up)
+
+
+def capacitor_fingers(table, finger_width, length, capacitance, vgs):
+    """Fingers of a MOS capacitor that hold capacitance with its gate at vgs from the rail"""
+    per_finger = table.lookup("cgg_w", length, VGS=vgs, VDS=0.0, finger_width=finger_width) * finger_width
+    fingers = max(1, math.ceil(capacitance / per_finger - 1e-9))
+    return fingers, fingers * per_finger
 
 
 def size(spec, lut_dir, pelgrom_path):
     supply, pump, mirror = spec["supply"], spec["pump"], spec["mirror"]
-    switch, cascode, bias, clamp = spec["switch"], spec["cascode"], spec["bias"], spec["clamp"]
-    vdd, corner = supply["vdd"], supply["corner"]
+    steering, cascode, bias = spec["steering"], spec["cascode"], spec["bias"]
+    driver, buffer, decap, startup = spec["driver"], spec["buffer"], spec["decap"], spec["startup"]
+    vdd, corner, hot = supply["vdd"], supply["corner"], supply["headroom_corner"]
+    vdd_hot = supply["headroom_vdd"]
     nmodel, pmodel = mirror["nmos"], mirror["pmos"]
     ntable = load_table(nmodel, corner, lut_dir)
     ptable = load_table(pmodel, corner, lut_dir)
+    nhot = load_table(nmodel, hot, lut_dir)
+    phot = load_table(pmodel, hot, lut_dir)
     pelgrom_n, pelgrom_p = read_pelgrom(pelgrom_path, nmodel), read_pelgrom(pelgrom_path, pmodel)
     current, reference = pump["current_ua"] * 1e-6, pump["reference_ua"] * 1e-6
     bias_current = bias["current_ua"] * 1e-6
     ratio = reference_ratio(spec)
+    swing, drift = pump["hold_swing"], pump["drift_pct"]
 
     # mirrors first, from the mismatch target
     nmirror, pmirror, _ = choose_mirrors(ntable, ptable, spec, pelgrom_n, pelgrom_p)
     n_out, p_out = nmirror.fingers, pmirror.fingers
     p_ref = p_out // ratio
-    n_bias = n_out * bias_current / current
-    p_bias = p_out * bias_current / current
-    if abs(n_bias - round(n_bias)) > 1e-9 or abs(p_bias - round(p_bias)) > 1e-9 or min(n_bias, p_bias) < 1:
-        raise BadosError("the bias current must be a whole number of mirror fingers")
-    n_bias, p_bias = int(round(n_bias)), int(round(p_bias))
-
-    # switches, each dropping at most the given voltage at the pump current
-    nswitch = size_switch(ntable, switch["nmos_finger_width"], switch["length"], vdd - nmirror.vds,
-                          nmirror.vds, switch["drop"], current, 1)
-    pswitch = size_switch(ptable, switch["pmos_finger_width"], switch["length"], vdd - pmirror.vds,
-                          pmirror.vds, switch["drop"], current, ratio)
-    n_node = nmirror.vds + switch["drop"]
-    p_node = pmirror.vds + switch["drop"]
+    n_bias = whole_fingers(n_out * bias_current / current, "the cascode bias current")
+    p_bias = whole_fingers(p_out * bias_current / current, "the cascode bias current")
+    n_tail = whole_fingers(n_out * buffer["tail_ua"] * 1e-6 / current, "the buffer tail current")
 
     # cascodes from the output resistance that the hold range needs
-    swing, drift = pump["hold_swing"], pump["drift_pct"]
-    ncascode = size_cascode(ntable, cascode["nmos_gm_id"], cascode["nmos_finger_width"], n_node,
-                            vdd / 2 - n_node, current, 1, cascode["lengths"], nmirror, drift, swing)
-    pcascode = size_cascode(ptable, cascode["pmos_gm_id"], cascode["pmos_finger_width"], p_node,
-                            vdd / 2 - p_node, current, ratio, cascode["lengths"], pmirror, drift, swing)
+    ncascode = size_cascode(ntable, cascode["nmos_gm_id"], cascode["nmos_finger_width"], nmirror.vds,
+                            vdd / 2 - nmirror.vds, current, 1, cascode["lengths"], nmirror, drift, swing)
+    pcascode = size_cascode(ptable, cascode["pmos_gm_id"], cascode["pmos_finger_width"], pmirror.vds,
+                            vdd / 2 - pmirror.vds, current, ratio, cascode["lengths"], pmirror, drift, swing)
 
-    # cascode gate biases from one-finger diodes
-    vbnc = n_node + ncascode["vgs"]
-    vsg_bpc = p_node + pcascode["vgs"]
-    lengths = ntable.axes["length"]
-    ncb_length = diode_length(ntable, bias["finger_width"], vbnc, bias_current, lengths)
-    pcb_length = diode_length(ptable, bias["finger_width"], vsg_bpc, bias_current, ptable.axes["length"])
+    # steering pairs, sized at the end of the hold range nearer their rail at the hot corner
+    drop, sl = steering["drop"], steering["length"]
+    bottom_hot, top_hot = vdd_hot / 2 - swing, vdd_hot / 2 + swing
+    nswitch = size_switch(nhot, steering["nmos_finger_width"], sl, vdd_hot - bottom_hot + drop,
+                          bottom_hot - drop, drop, current)
+    pswitch = size_switch(phot, steering["pmos_finger_width"], sl, top_hot + drop,
+                          vdd_hot - top_hot - drop, drop, current)
 
-    # vcm from a self-biased inverter
-    inverter_pmos, vcm = inverter_fingers(ntable, ptable, spec, vdd)
+    # cascode bias diodes for the best headroom over the nominal and hot corners
+    edges_n = {corner: vdd / 2 - swing, hot: bottom_hot}
+    edges_p = {corner: vdd / 2 - swing, hot: vdd_hot - top_hot}
+    supplies = {corner: vdd, hot: vdd_hot}
+    nmirror_tables = {corner: ntable, hot: nhot}
+
+    ncb_length, n_margins = choose_diode({corner: ntable, hot: nhot}, nmirror, ncascode, current,
+                                         lambda name, vgs: bias_current, bias["finger_width"],
+                                         cascode_lengths(ntable), edges_n, drop)
+    vbnc = diode_vgs(ntable, bias["finger_width"], ncb_length, bias_current)
+
+    # MNBIAS, NMOS mirror fingers whose drain is vbpc, sits under its VDSAT where vbpc is low,
+    # so its finger count is chosen with the diode for the best margin at the worst corner
+    best = None
+    for fingers in range(n_bias, n_bias * bias["max_sink_fingers"] + 1, n_bias):
+        def feed(name, vsg, fingers=fingers):
+            return mirror_current(nmirror_tables[name], nmirror, current, fingers, supplies[name] - vsg)
+
+        length, margins = choose_diode({corner: ptable, hot: phot}, pmirror, pcascode, current, feed,
+                                       bias["finger_width"], cascode_lengths(ptable), edges_p, drop)
+        worst = min(min(m["mirror_margin"], m["cascode_margin"]) for m in margins.values())
+        if best is None or worst > best[0] + 1e-3:
+            best = (worst, fingers, length, margins, feed)
+    _, n_bias, pcb_length, p_margins, pmos_bias_feed = best
+    vsg_bpc, pmos_bias_current = biased_diode(ptable, bias["finger_width"], pcb_length, pmos_bias_feed)
+
+    # steering-node capacitance at mid-range: cascode drain and both switches
+    middle = vdd / 2
+    c_node_n = ncascode["cdd"] + 2 * switch_capacitance(
+        ntable, steering["nmos_finger_width"], sl, nswitch, vdd - middle, middle, drop)
+    c_node_p = pcascode["cdd"] + 2 * switch_capacitance(
+        ptable, steering["pmos_finger_width"], sl, pswitch, middle, vdd - middle, drop)
+    c_node = max(c_node_n, c_node_p)
+
+    # dump decoupling: a pulse that lands on one side moves the dump node by I t / C, and the
+    # steering node carries c_node times that step into the output when it switches over.
+    # NMOS capacitors to vss only, because a PMOS gate at mid-supply is barely inverted.
+    c_dump = c_node / (pump["pulse_error_pct"] / 100.0)
+    cw, cl = decap["finger_width"], decap["length"]
+    dump_fingers, dump_c = capacitor_fingers(ntable, cw, cl, c_dump, vdd / 2 - swing)
+    bias_c = decap["bias_pf"] * 1e-12
+    vbnc_fingers, _ = capacitor_fingers(ntable, cw, cl, bias_c, vbnc)
+    vbpc_fingers, _ = capacitor_fingers(ptable, cw, cl, bias_c, vsg_bpc)
+
+    # drivers of the switch gates
+    dw, dl, dratio = driver["finger_width"], driver["length"], driver["pmos_ratio"]
+    edge = driver["edge_ps"] * 1e-12
+    pgate = ptable.lookup("cgg_w", sl, VGS=vdd / 2, VDS=0.0, finger_width=steering["pmos_finger_width"])
+    ngate = ntable.lookup("cgg_w", sl, VGS=vdd / 2, VDS=0.0, finger_width=steering["nmos_finger_width"])
+    wire = driver["wire_ff"] * 1e-15
+    pload = pgate * steering["pmos_finger_width"] * pswitch + wire
+    nload = ngate * steering["nmos_finger_width"] * nswitch + wire
+    turn_on = driver["turn_on_ratio"]
+    pdrv = size_driver(ntable, ptable, pload, vdd, edge, dw, dl, dratio, turn_on, True)
+    ndrv = size_driver(ntable, ptable, nload, vdd, edge, dw, dl, dratio, turn_on, False)
+
+    # dump buffer: tail from the NMOS mirror, so its transconductance follows the pump bias
+    tail, buffer_node, buffer_gm = buffer_point(ntable, buffer, nmirror, n_tail, middle)
 
     N, P = nmodel, pmodel
-    mw, nsw, psw = mirror["finger_width"], switch["nmos_finger_width"], switch["pmos_finger_width"]
+    mw = mirror["finger_width"]
+    nl, pl = nmirror.length, pmirror.length
     ncw, pcw = cascode["nmos_finger_width"], cascode["pmos_finger_width"]
-    nl, pl, cl = nmirror.length, pmirror.length, clamp["length"]
     ncl, pcl = ncascode["length"], pcascode["length"]
     nc, pc = ncascode["fingers"], pcascode["fingers"]
-    vcm_spec = spec["vcm"]
+    nsw, psw = steering["nmos_finger_width"], steering["pmos_finger_width"]
+    bw, bpl, bll = buffer["pair_finger_width"], buffer["pair_length"], buffer["load_length"]
     devices = [
         # PMOS mirror group, gates on the ibias pin
         Device("MPREF", P, "par", "ibias", "vdd", "vdd", mw, pl, p_ref, "pmirror", "reference diode on the ibias pin"),
         Device("MPCOPY", P, "pac", "ibias", "vdd", "vdd", mw, pl, p_out, "pmirror", "copy that feeds the NMOS reference"),
-        Device("MPOUTP", P, "pap", "ibias", "vdd", "vdd", mw, pl, p_out, "pmirror", "UP source into outp"),
-        Device("MPOUTM", P, "pam", "ibias", "vdd", "vdd", mw, pl, p_out, "pmirror", "DN source into outm"),
+        Device("MPOUTP", P, "pap", "ibias", "vdd", "vdd", mw, pl, p_out, "pmirror", "source of outp, steered by UP"),
+        Device("MPOUTM", P, "pam", "ibias", "vdd", "vdd", mw, pl, p_out, "pmirror", "source of outm, steered by DN"),
         Device("MPBIAS", P, "vbnc", "ibias", "vdd", "vdd", mw, pl, p_bias, "pmirror", "current of the NMOS cascode bias"),
-        Device("MPSWR", P, "pxr", "vss", "par", "vdd", psw, switch["length"], pswitch // ratio, "pswitch",
-               "reference replica of the UP and DN switches, always on"),
-        Device("MPSWC", P, "pxc", "vss", "pac", "vdd", psw, switch["length"], pswitch, "pswitch",
-               "copy replica of the switches, always on"),
-        Device("MPSWP", P, "pxp", "upb", "pap", "vdd", psw, switch["length"], pswitch, "pswitch", "UP switch of the outp source"),
-        Device("MPSWM", P, "pxm", "dnb", "pam", "vdd", psw, switch["length"], pswitch, "pswitch", "DN switch of the outm source"),
-        Device("MPCASR", P, "ibias", "vbpc", "pxr", "vdd", pcw, pcl, pc // ratio, "pcascode", "reference cascode"),
-        Device("MPCASC", P, "vbn", "vbpc", "pxc", "vdd", pcw, pcl, pc, "pcascode", "copy cascode"),
-        Device("MPCASP", P, "outp", "vbpc", "pxp", "vdd", pcw, pcl, pc, "pcascode", "outp source cascode"),
-        Device("MPCASM", P, "outm", "vbpc", "pxm", "vdd", pcw, pcl, pc, "pcascode", "outm source cascode"),
+        # PMOS cascodes, always on
+        Device("MPCASR", P, "ibias", "vbpc", "par", "vdd", pcw, pcl, pc // ratio, "pcascode", "reference cascode"),
+        Device("MPCASC", P, "vbn", "vbpc", "pac", "vdd", pcw, pcl, pc, "pcascode", "copy cascode"),
+        Device("MPCASP", P, "pxp", "vbpc", "pap", "vdd", pcw, pcl, pc, "pcascode", "outp source cascode"),
+        Device("MPCASM", P, "pxm", "vbpc", "pam", "vdd", pcw, pcl, pc, "pcascode", "outm source cascode"),
+        # PMOS steering pairs: into the output or into its dump node
+        Device("MPSWP", P, "outp", "gsp", "pxp", "vdd", psw, sl, pswitch, "psteer", "outp source into outp during UP"),
+        Device("MPDMP", P, "dmp", "gdp", "pxp", "vdd", psw, sl, pswitch, "psteer", "outp source into dmp while UP is low"),
+        Device("MPSWM", P, "outm", "gsm", "pxm", "vdd", psw, sl, pswitch, "psteer", "outm source into outm during DN"),
+        Device("MPDMM", P, "dmm", "gdm", "pxm", "vdd", psw, sl, pswitch, "psteer", "outm source into dmm while DN is low"),
         # NMOS mirror group, fed by MPCOPY
-        Device("MNREF", N, "nar", "vbn", "vss", "vss", mw, nl, n_out, "nmirror", "reference diode fed by MPCOPY"),
-        Device("MNOUTP", N, "nap", "vbn", "vss", "vss", mw, nl, n_out, "nmirror", "DN sink from outp"),
-        Device("MNOUTM", N, "nam", "vbn", "vss", "vss", mw, nl, n_out, "nmirror", "UP sink from outm"),
-        Device("MNBIAS", N, "vbpc", "vbn", "vss", "vss", mw, nl, n_bias, "nmirror", "current of the PMOS cascode bias"),
-        Device("MNSWR", N, "nxr", "vdd", "nar", "vss", nsw, switch["length"], nswitch, "nswitch",
-               "reference replica of the UP and DN switches, always on"),
-        Device("MNSWP", N, "nxp", "dn", "nap", "vss", nsw, switch["length"], nswitch, "nswitch", "DN switch of the outp sink"),
-        Device("MNSWM", N, "nxm", "up", "nam", "vss", nsw, switch["length"], nswitch, "nswitch", "UP switch of the outm sink"),
-        Device("MNCASR", N, "vbn", "vbnc", "nxr", "vss", ncw, ncl, nc, "ncascode", "reference cascode"),
-        Device("MNCASP", N, "outp", "vbnc", "nxp", "vss", ncw, ncl, nc, "ncascode", "outp sink cascode"),
-        Device("MNCASM", N, "outm", "vbnc", "nxm", "vss", ncw, ncl, nc, "ncascode", "outm sink cascode"),
-        # clamps that tie the cascode sources to vcm while their switch is open
-        Device("MPCLP", P, "nxp", "dn", "vcm", "vdd", clamp["finger_width"], cl, 1, "", "clamp of the outp sink"),
-        Device("MPCLM", P, "nxm", "up", "vcm", "vdd", clamp["finger_width"], cl, 1, "", "clamp of the outm sink"),
-        Device("MNCLP", N, "pxp", "upb", "vcm", "vss", clamp["finger_width"], cl, 1, "", "clamp of the outp source"),
-        Device("MNCLM", N, "pxm", "dnb", "vcm", "vss", clamp["finger_width"], cl, 1, "", "clamp of the outm source"),
-        # bias
+        Device("MNREF", N, "nar", "vbn", "vss", "vss", mw, nl, n_out, "nmirror", "reference fed by MPCOPY"),
+        Device("MNOUTP", N, "nap", "vbn", "vss", "vss", mw, nl, n_out, "nmirror", "sink of outp, steered by DN"),
+        Device("MNOUTM", N, "nam", "vbn", "vss", "vss", mw, nl, n_out, "nmirror", "sink of outm, steered by UP"),
+        Device("MNBIAS", N, "vbpc", "vbn", "vss", "vss", mw, nl, n_bias, "", "current of the PMOS cascode bias"),
+        Device("MNTAILP", N, "btp", "vbn", "vss", "vss", mw, nl, n_tail, "", "tail of the outp dump buffer"),
+        Device("MNTAILM", N, "btm", "vbn", "vss", "vss", mw, nl, n_tail, "", "tail of the outm dump buffer"),
+        # NMOS cascodes, always on
+        Device("MNCASR", N, "vbn", "vbnc", "nar", "vss", ncw, ncl, nc, "ncascode", "reference cascode"),
+        Device("MNCASP", N, "nxp", "vbnc", "nap", "vss", ncw, ncl, nc, "ncascode", "outp sink cascode"),
+        Device("MNCASM", N, "nxm", "vbnc", "nam", "vss", ncw, ncl, nc, "ncascode", "outm sink cascode"),
+        # NMOS steering pairs
+        Device("MNSWP", N, "outp", "hsp", "nxp", "vss", nsw, sl, nswitch, "nsteer", "outp sink from outp during DN"),
+        Device("MNDMP", N, "dmp", "hdp", "nxp", "vss", nsw, sl, nswitch, "nsteer", "outp sink from dmp while DN is low"),
+        Device("MNSWM", N, "outm", "hsm", "nxm", "vss", nsw, sl, nswitch, "nsteer", "outm sink from outm during UP"),
+        Device("MNDMM", N, "dmm", "hdm", "nxm", "vss", nsw, sl, nswitch, "nsteer", "outm sink from dmm while UP is low"),
+    ]
+
+    # switch drivers: each gate is the inverse of the control that turns its switch on
+    drives = (
+        ("SP", "up", "gsp", pdrv), ("DP", "upb", "gdp", pdrv), ("SM", "dn", "gsm", pdrv), ("DM", "dnb", "gdm", pdrv),
+        ("HSP", "dnb", "hsp", ndrv), ("HDP", "dn", "hdp", ndrv), ("HSM", "upb", "hsm", ndrv), ("HDM", "up", "hdm", ndrv),
+    )
+    for suffix, control, gate, (nf, pf, _, _) in drives:
+        devices.append(Device(f"MNDRV{suffix}", N, gate, control, "vss", "vss", dw, dl, nf, "", f"driver of {gate}"))
+        devices.append(Device(f"MPDRV{suffix}", P, gate, control, "vdd", "vdd", dw, dl, pf, "", f"driver of {gate}"))
+
+    # dump buffers: five-transistor amplifiers in unity gain, one per output
+    for side in ("p", "m"):
+        out, dump, inner, tail_node = f"out{side}", f"dm{side}", f"bx{side}", f"bt{side}"
+        tag = side.upper()
+        devices += [
+            Device(f"MNBIN{tag}", N, inner, out, tail_node, "vss", bw, bpl, buffer["pair_fingers"], "",
+                   f"input of the {out} dump buffer"),
+            Device(f"MNBFB{tag}", N, dump, dump, tail_node, "vss", bw, bpl, buffer["pair_fingers"], "",
+                   f"feedback input of the {out} dump buffer"),
+            Device(f"MPBLD{tag}", P, inner, inner, "vdd", "vdd", bw, bll, buffer["load_fingers"], "",
+                   f"load diode of the {out} dump buffer"),
+            Device(f"MPBLO{tag}", P, dump, inner, "vdd", "vdd", bw, bll, buffer["load_fingers"], "",
+                   f"load of the {out} dump buffer"),
+            Device(f"MNCD{tag}", N, "vss", dump, "vss", "vss", cw, cl, dump_fingers, "", f"decoupling of {dump}"),
+        ]
+
+    # cascode bias diodes and their decoupling
+    devices += [
         Device("MNCB", N, "vbnc", "vbnc", "vss", "vss", bias["finger_width"], ncb_length, 1, "", "NMOS cascode bias diode"),
         Device("MPCB", P, "vbpc", "vbpc", "vdd", "vdd", bias["finger_width"], pcb_length, 1, "", "PMOS cascode bias diode"),
-        Device("MNVCM", N, "vcm", "vcm", "vss", "vss", vcm_spec["finger_width"], vcm_spec["length"],
-               vcm_spec["nmos_fingers"], "", "self-biased inverter for vcm"),
-        Device("MPVCM", P, "vcm", "vcm", "vdd", "vdd", vcm_spec["finger_width"], vcm_spec["length"],
-               inverter_pmos, "", "self-biased inverter for vcm"),
+        Device("MNCBC", N, "vss", "vbnc", "vss", "vss", cw, cl, vbnc_fingers, "", "decoupling of vbnc"),
+        Device("MPCBC", P, "vdd", "vbpc", "vdd", "vdd", cw, cl, vbpc_fingers, "", "decoupling of vbpc"),
     ]
+
+    # start-up: the PMOS cascode bias comes from the NMOS mirror, which the PMOS cascodes feed,
+    # so with vbn at zero nothing flows; the detector then pulls vbpc down until vbn rises
+    devices += [
+        Device("MPSUP", P, "sup", "vss", "vdd", "vdd", startup["finger_width"], startup["pull_up_length"], 1, "",
+               "weak pull-up of the start-up node"),
+        Device("MNSUD", N, "sup", "vbn", "vss", "vss", startup["finger_width"], startup["length"], 1, "",
+               "start-up detector, holds sup low while vbn is up"),
+        Device("MNSUK", N, "vbpc", "sup", "vss", "vss", startup["finger_width"], startup["length"], 1, "",
+               "start-up kick of the PMOS cascode bias"),
+    ]
+
+    # the kit's models are binned up to about 1 mm of total width, so no device may be wider
+    for device in devices:
+        if device.width > MAX_WIDTH:
+            raise BadosError(f"{device.name} would be {device.width:g} um wide, over the {MAX_WIDTH:g} um "
+                             "that the kit's model bins reach; use longer or fewer fingers")
 
     by_name = {device.name: device for device in devices}
     pump_current = reference * by_name["MPCOPY"].fingers / by_name["MPREF"].fingers
     pump_current *= by_name["MNOUTP"].fingers / by_name["MNREF"].fingers
     sigma = math.sqrt(2.0 * nmirror.sigma**2 + 2.0 * pmirror.sigma**2)
+    worst_n = min(min(m["mirror_margin"], m["cascode_margin"]) for m in n_margins.values())
+    worst_p = min(min(m["mirror_margin"], m["cascode_margin"]) for m in p_margins.values())
     prediction = {
         "i_cp_ua": pump_current * 1e6,
         "mismatch_sigma_pct": 100.0 * sigma,
@@ -300,13 +505,69 @@ def size(spec, lut_dir, pelgrom_path):
         "pmos_mirror_sigma_pct": 100.0 * pmirror.sigma,
         "nmos_mirror_gm_id": nmirror.gm_id,
         "pmos_mirror_gm_id": pmirror.gm_id,
-        "nmos_mirror_vds": nmirror.vds,
-        "pmos_mirror_vsd": pmirror.vds,
         "nmos_cascode_drift_pct": ncascode["drift_pct"],
         "pmos_cascode_drift_pct": pcascode["drift_pct"],
         "vbnc": vbnc,
         "vbpc": vdd - vsg_bpc,
-        "vcm": vcm,
+        "nmos_mirror_vds": n_margins[corner]["node"],
+        "pmos_mirror_vsd": p_margins[corner]["node"],
+        "nmos_mirror_vds_hot": n_margins[hot]["node"],
+        "pmos_mirror_vsd_hot": p_margins[hot]["node"],
+        "nmos_headroom_margin_hot": min(n_margins[hot]["mirror_margin"], n_margins[hot]["cascode_margin"]),
+        "pmos_headroom_margin_hot": min(p_margins[hot]["mirror_margin"], p_margins[hot]["cascode_margin"]),
+        "worst_headroom_margin": min(worst_n, worst_p),
+        "steering_node_ff": 1e15 * c_node,
+        "dump_decap_pf": 1e12 * dump_c,
+        "dump_step_error_pct": 100.0 * c_node / dump_c,
+        "pmos_switch_on_edge_ps": 1e12 * pdrv[2],
+        "pmos_switch_off_edge_ps": 1e12 * pdrv[3],
+        "nmos_switch_on_edge_ps": 1e12 * ndrv[3],
+        "nmos_switch_off_edge_ps": 1e12 * ndrv[2],
+        "pmos_bias_current_ua": pmos_bias_current * 1e6,
+        "buffer_tail_ua": tail * 1e6,
+        "buffer_tail_node": buffer_node,
+        "buffer_gm_us": buffer_gm * 1e6,
+        "dump_recovery_ns": 1e9 * dump_c / buffer_gm,
         "matched_area_um2": 3 * nmirror.area + 3 * pmirror.area,
     }
     return Sizes(spec["cell"]["name"], list(spec["cell"]["ports"]), devices, prediction)
+
+
+MIRROR_GATES = {}
+
+
+def mirror_current(table, mirror, current, fingers, vds):
+    """Current of a mirror device of some fingers at its own drain voltage, the gate set at the
+    output devices' bias"""
+    key = (id(table), mirror.model, mirror.length, mirror.fingers, current)
+    if key not in MIRROR_GATES:
+        per_width = current / (mirror.fingers * mirror.finger_width)
+        MIRROR_GATES[key] = table.vgs_for("id_w", per_width, mirror.length, mirror.vds, 0.0, mirror.finger_width)
+    vgs = MIRROR_GATES[key]
+    vds = np.clip(vds, 0.0, float(table.axes["vds"][-1]))
+    return table.lookup("id_w", mirror.length, VGS=vgs, VDS=vds, finger_width=mirror.finger_width) \
+        * mirror.finger_width * fingers
+
+
+def cascode_lengths(table):
+    """Lengths over which a bias diode is searched: the swept range"""
+    lengths = table.axes["length"]
+    return (float(lengths[0]), float(lengths[-1]))
+
+
+def buffer_point(table, buffer, mirror, tail_fingers, level):
+    """Tail current, tail node and input gm of a dump buffer following level.
+
+    The tail is a mirror finger whose drain sits one input VGS below the level, which at
+    mid-supply is under its VDSAT, so its current is read at that drain voltage.
+    """
+    width = buffer["pair_finger_width"] * buffer["pair_fingers"]
+    length, finger_width = buffer["pair_length"], buffer["pair_finger_width"]
+    node = 0.3
+    for _ in range(8):
+        tail = table.lookup("id_w", mirror.length, VGS=mirror.vgs, VDS=node,
+                            finger_width=mirror.finger_width) * mirror.finger_width * tail_fingers
+        vgs = table.vgs_for("id_w", tail / 2 / width, length, level - node, node, finger_width)
+        node = level - vgs
+    gm = table.lookup("gm_w", length, VGS=vgs, VDS=level - node, VSB=node, finger_width=finger_width) * width
+    return tail, node, gm

@@ -35,10 +35,10 @@ L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=dnb dir=in sim_pinnumber=7}
 T {dnb} -75 -6 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
-B 5 97.5 -2.5 102.5 2.5 {name=outp dir=out sim_pinnumber=8}
+B 5 97.5 -2.5 102.5 2.5 {name=outp dir=inout sim_pinnumber=8}
 T {outp} 75 -6 0 1 0.2 0.2 {}
 L 4 80 20 100 20 {}
-B 5 97.5 17.5 102.5 22.5 {name=outm dir=out sim_pinnumber=9}
+B 5 97.5 17.5 102.5 22.5 {name=outm dir=inout sim_pinnumber=9}
 T {outm} 75 14 0 1 0.2 0.2 {}
 T {@symname} -80 -110 0 0 0.3 0.3 {}
 T {@name} 80 -110 0 1 0.2 0.2 {}

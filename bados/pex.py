@@ -1,0 +1,198 @@
+"""Parasitic extraction with merged fingers"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from bados.errors import BadosError
+from bados.sizes import read_sizes
+
+MAGIC_RCFILE = Path("libs.tech/magic/sky130A.magicrc")
+KIT = "sky130A"
+
+# Magic writes every finger as a device of its own. Parallel fingers of one device are merged
+# here, because the pulse benches pay for each device at each of their 75,000 time points.
+EXTRACT_SCRIPT = """\
+crashbackups stop
+drc off
+gds read {gds}
+if {{[cellname list exists {cell}] eq 0}} {{ puts "bados: no cell {cell}"; quit -noprompt }}
+load {cell}
+select top cell
+expand
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge conservative
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o {netlist}
+puts "bados: extraction finished"
+quit -noprompt
+"""
+
+SUFFIXES = (("meg", 1e6), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
+AREA_KEYS = ("ad", "as", "pd", "ps")
+
+
+def number(text, where):
+    value = text.strip().lower()
+    scale = 1.0
+    for suffix, factor in SUFFIXES:
+        if value.endswith(suffix):
+            value, scale = value[: -len(suffix)], factor
+            break
+    try:
+        result = float(value) * scale
+    except ValueError:
+        raise BadosError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(result):
+        raise BadosError(f"{where}: {text!r} is not finite")
+    return result
+
+
+def join_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def merge_device(line, where):
+    """A device line with M parallel fingers written as one device of nf = M and summed geometry.
+
+    The kit's mismatch model scales with the instance's own w, so M copies of one finger would
+    share one draw; a single device of the whole width draws as the schematic's device does.
+    """
+    fields = line.split()
+    if len(fields) < 7:
+        raise BadosError(f"{where}: device line has {len(fields)} fields: {line!r}")
+    params = {}
+    for field in fields[6:]:
+        key, separator, value = field.partition("=")
+        if not separator or not value:
+            raise BadosError(f"{where}: parameter {field!r} is not key=value")
+        params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise BadosError(f"{where}: device {fields[0]} has no {key}")
+    multiple = number(params.pop("m", "1"), where)
+    if multiple < 1 or abs(multiple - round(multiple)) > 1e-9:
+        raise BadosError(f"{where}: device {fields[0]} has M = {multiple:g}, not a whole count")
+    multiple = int(round(multiple))
+    if "nf" in params and number(params["nf"], where) != 1:
+        raise BadosError(f"{where}: device {fields[0]} already has nf = {params['nf']}")
+    merged = {"w": f"{number(params['w'], where) * multiple:.6g}", "l": f"{number(params['l'], where):.6g}"}
+    for key in AREA_KEYS:
+        if key in params:
+            merged[key] = f"{number(params[key], where) * multiple:.6g}"
+    merged["nf"] = str(multiple)
+    return " ".join(fields[:6] + [f"{key}={value}" for key, value in merged.items()])
+
+
+def convert(text, cell, ports, source):
+    """The merged netlist of Magic, with nf in place of M and the ports in the schematic's order"""
+    lines = join_lines(text)
+    header = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt ")]
+    if len(header) != 1:
+        raise BadosError(f"{source}: expected one .subckt, found {len(header)}")
+    start = header[0]
+    fields = lines[start].split()
+    if fields[1] != cell:
+        raise BadosError(f"{source}: the .subckt is {fields[1]}, not {cell}")
+    if sorted(fields[2:]) != sorted(ports):
+        raise BadosError(f"{source}: ports {' '.join(fields[2:])} are not the cell's {' '.join(ports)}")
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if not ends or ends[0] < start:
+        raise BadosError(f"{source}: the .subckt of {cell} has no .ends")
+
+    body = []
+    devices = 0
+    for number_, line in enumerate(lines[start + 1:ends[0]], start=start + 2):
+        where = f"{source} line {number_}"
+        # Magic notes a floating node after a dollar sign
+        line = line.split("$", 1)[0].rstrip()
+        if not line.strip() or line.startswith("*"):
+            continue
+        kind = line[0].upper()
+        if kind == "X":
+            body.append(merge_device(line, where))
+            devices += 1
+        elif kind == "C":
+            parts = line.split()
+            if len(parts) != 4:
+                raise BadosError(f"{where}: capacitor line is not 'name node node value': {line!r}")
+            number(parts[3], where)
+            body.append(line)
+        else:
+            raise BadosError(f"{where}: unexpected element {line.split()[0]}")
+    if devices == 0:
+        raise BadosError(f"{source}: the .subckt of {cell} holds no device")
+    return [f".subckt {cell} {' '.join(ports)}"] + body + [".ends"], devices
+
+
+def extract(cell, gds, out, sizes_path):
+    """Run Magic on the GDS and write the merged netlist"""
+    gds, out = Path(gds), Path(out)
+    if not gds.is_file():
+        raise BadosError(f"layout {gds} is missing; run bados layout")
+    sizes = read_sizes(sizes_path)
+    if sizes.name != cell:
+        raise BadosError(f"sizes file {sizes_path} describes {sizes.name}, not {cell}")
+    if shutil.which("magic") is None:
+        raise BadosError("magic is not on PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BadosError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    rcfile = Path(root) / KIT / MAGIC_RCFILE
+    if not rcfile.is_file():
+        raise BadosError(f"Magic set-up {rcfile} is missing")
+
+    with tempfile.TemporaryDirectory(prefix="bados_pex_") as folder:
+        folder = Path(folder)
+        shutil.copy(gds, folder / "layout.gds")
+        script = folder / "extract.tcl"
+        script.write_text(EXTRACT_SCRIPT.format(gds="layout.gds", cell=cell, netlist="merged.spice"))
+        print(f"bados pex: extracting {cell} from {gds} with Magic")
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                                cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        if result.returncode != 0 or "bados: extraction finished" not in output:
+            tail = "\n  ".join(output.strip().splitlines()[-8:])
+            raise BadosError(f"Magic did not extract {cell} (status {result.returncode}):\n  {tail}")
+        merged = folder / "merged.spice"
+        if not merged.is_file():
+            raise BadosError(f"Magic wrote no netlist for {cell}")
+        lines, devices = convert(merged.read_text(errors="replace"), cell, sizes.ports, merged.name)
+        fingers = sum(int(re.search(r"\bnf=(\d+)", line).group(1)) for line in lines if line.startswith("X"))
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    header = [f"* {cell}: generated by `bados pex {cell}` from {gds}; do not edit.",
+              "* Magic's extraction with the parallel fingers of each device merged."]
+    out.write_text("\n".join(header + lines) + "\n")
+    print(f"bados pex: wrote {out} ({devices} devices from {fingers} fingers)")
+    return out
+
+
+def add_parser(subparsers):
+    parser = subparsers.add_parser("pex", help="extract a cell's layout with Magic, merging parallel fingers")
+    parser.add_argument("cell", help="cell name, as in [cell] name of the sizes file")
+    parser.add_argument("--gds", help="layout to extract (default build/gds/CELL.gds)")
+    parser.add_argument("--sizes", help="sizes file that gives the port order (default design/sizes/CELL.toml)")
+    parser.add_argument("--out", help="netlist to write (default build/pex/CELL.spice)")
+    parser.set_defaults(func=run)
+
+
+def run(args):
+    extract(args.cell, args.gds or f"build/gds/{args.cell}.gds", args.out or f"build/pex/{args.cell}.spice",
+            args.sizes or f"design/sizes/{args.cell}.toml")

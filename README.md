@@ -23,16 +23,17 @@ laygo2 0.6.9 does not declare its own dependencies, so install numpy, pyyaml and
 
 ## Building and testing
 
-Run `make` in the repository's root. It sweeps the lookup tables, fits the mismatch coefficients, sizes the charge pump, writes its schematic, netlist and layout, and runs the sign-off. Everything it builds goes under `build/`. The Makefile runs the package from its own folder (with `PYTHONPATH` set to it), so a copy of the tree always runs its own source. Set `PYTHON` to choose the interpreter (the default is `python3`).
+Run `make` in the repository's root. It sweeps the lookup tables, fits the mismatch coefficients, sizes the charge pump, writes its schematic, netlist and layout, extracts the layout, and runs the sign-off. Everything it builds goes under `build/`. The Makefile runs the package from its own folder (with `PYTHONPATH` set to it), so a copy of the tree always runs its own source. Set `PYTHON` to choose the interpreter (the default is `python3`).
 
 | Target | Builds |
 |---|---|
-| `make lut` | `build/lut/nfet_01v8_tt.npz` and `build/lut/pfet_01v8_tt.npz` |
+| `make lut` | the tables of nfet_01v8 and pfet_01v8 at tt and ss_hot, such as `build/lut/nfet_01v8_tt.npz` |
 | `make pelgrom` | `build/lut/pelgrom.json` |
 | `make sizes` | `build/sizes/chargepump.toml` from `spec/chargepump.toml` |
 | `make schematic` | `build/xschem/chargepump.sch`, `.sym` and `build/netlist/chargepump.spice` |
 | `make layout` | `build/gds/chargepump.gds` |
-| `make views` | sizes, schematic and layout |
+| `make pex` | `build/pex/chargepump.spice`, the extracted netlist that the sign-off simulates |
+| `make views` | sizes, schematic, layout and extracted netlist |
 | `make signoff` | runs `signoff run signoff/sampler.toml` |
 | `make design` | copies the built sizes and xschem views into `design/` |
 | `make test` | runs the unit tests with `python3 -m pytest -q tests` |
@@ -52,6 +53,7 @@ The tool is one Python package with the command `python3 -m bados` (or `bados` o
 | `bados size BLOCK` | `spec/BLOCK.toml` (or `--spec FILE`), the tables in `build/lut` (or `--lut DIR`) | `design/sizes/BLOCK.toml` (or `--out FILE`) |
 | `bados schematic BLOCK` | `design/sizes/BLOCK.toml` (or `--sizes FILE`) | `BLOCK.sch` and `BLOCK.sym` in `design/xschem` (or `--sch-dir DIR`), `BLOCK.spice` in `build/netlist` (or `--netlist-dir DIR`) |
 | `bados layout BLOCK` | `design/sizes/BLOCK.toml` (or `--sizes FILE`) | `build/gds/BLOCK.gds` (or `--out FILE`) |
+| `bados pex BLOCK` | `build/gds/BLOCK.gds` (or `--gds FILE`), the sizes file for the port order (or `--sizes FILE`) | `build/pex/BLOCK.spice` (or `--out FILE`) |
 
 A command that cannot do its work prints `bados COMMAND: error: ...` and exits with status 2.
 
@@ -85,7 +87,9 @@ The command holds the netlist to the sizes file. It fails when xschem fails, whe
 
 ## Sign-off
 
-`signoff run signoff/sampler.toml` runs the kit's DRC and LVS, extracts parasitics and runs the benches on the extracted netlists at the corners and samples of `signoff/sampler.limits.toml`. A run takes minutes, so start it in the background. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which names each part that is not built yet.
+`signoff run signoff/sampler.toml` runs the kit's DRC and LVS, extracts parasitics and runs the benches on the extracted netlists at the corners and samples of `signoff/sampler.limits.toml`. The benches simulate the project's own extraction, `build/pex/chargepump.spice`, which the configuration names as the cell's `extracted` netlist and which the sign-off holds to the schematic and to its own extraction's capacitance. A run takes minutes, so start it in the background. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which names each part that is not built yet.
+
+`bados pex` runs Magic with the kit's set-up and the same extraction settings as a plain Magic extraction (all coupling capacitance, no wire resistance), and asks Magic to merge the parallel fingers of each device. Magic writes a merged device as one finger with a multiplier M, which would give all its fingers one mismatch draw, so `bados pex` writes it as one device of the whole width with nf set to the finger count, as the schematic does. Every capacitor is kept. The merge matters for run time. Every finger is a device of its own in Magic's plain netlist (516 devices for the pump), and ngspice took 324 s of analysis for one pulse train of the cp bench at tt on it, against 27 s on the merged netlist of 66 devices (one run of each on the same layout). The sign-off makes 35 bench runs of three trains each, and 5 more for the fault.
 
 The continuous integration script `.ci/run` creates the virtual environment under `build/venv`, runs `make test`, builds every netlist and layout from source with `make lut pelgrom views`, runs the sign-off whole and prints `signoff/pending` with the wall time of every stage. It needs no packages from the system's package manager beyond the tools listed above.
 
@@ -104,9 +108,46 @@ The continuous integration script `.ci/run` creates the virtual environment unde
 
 ## Layout technology
 
-Layout is drawn through laygo2 with the project's own SKY130 technology, which is kept in `bados/layout/`.
-It holds the layer map, the placement and routing grids, and the templates for thin-oxide MOS fingers, taps, guard rings and vias, all drawn by the project; no kit cell or PCell is used.
+Layout is drawn through laygo2 with the project's own SKY130 technology, which is kept in `bados/layout/`. It holds the layer map, the placement and routing grids, and the templates for thin-oxide MOS fingers, taps, guard rings and vias, all drawn by the project. No kit cell or PCell is used.
 
-Each matched mirror group is placed common-centroid. A unit is a pair of fingers around a shared drain, rows are mirror-symmetric about the middle row and about their own centre, the single fingers of odd devices sit in the middle row, every row ends in dummy fingers tied to the rail, and a guard ring surrounds the group. The other groups (switches, cascodes and the small bias devices) are rows of their own inside guard rings.
+### Floorplan
 
-laygo2 writes the GDS. klayout.db then finishes the file, because laygo2 0.6.9's GDS export writes its database units as microns and puts pin texts on layer 0: the pass scales the cell from laygo2's 1 nm units and moves each port text onto the label purpose of the metal pin under it. klayout.db draws no shape of its own.
+The charge pump is drawn mirror-symmetric about a vertical axis. The generator pairs every device with its image by following the nets out from the output pair, so the outp side lies left of the axis and the outm side right of it. Devices that are their own image, such as the bias devices, stand on the axis. Every group sits in a guard ring of its rail.
+
+Each matched mirror group is placed common-centroid across the width of the cell, the PMOS mirror at the top and the NMOS mirror at the bottom. A unit is a pair of fingers around a shared drain, rows are mirror-symmetric about the middle row and about their own centre, the single fingers of odd devices sit in the middle row, and every row ends in dummy fingers tied to the rail. The other groups (cascodes, switches, drivers and the small bias devices) form a column on the axis between the two mirrors, PMOS above NMOS, and each of their rows mirrors about the axis.
+
+Decoupling capacitors outside a named group form groups of their own. The generator tries each such group whole on the axis and split into two halves either side of the core column, and it tries every row count of every group. It keeps the choice that gives the smallest cell, with a mild preference for a square outline.
+
+### Routing
+
+| Layer | Use | Width | Pitch |
+|---|---|---|---|
+| met1 | contact strips, gate bars and their extensions, guard rings | 0.26 um | finger pitch |
+| met2 | horizontal tracks inside and between the groups | 0.30 um | 0.46 um |
+| met3 | vertical trunks | 0.40 um | 0.70 um |
+
+The trunks of the core column form a bus on either side of it, the left net of each mirror pair on the left and its image at the mirror position on the right. Each output trunk lies nearest the core between a vdd trunk and a vss trunk, and both rail trunks run the whole length of the output trunk, so that the output is shielded on both sides. A net of the axis has a trunk on both sides. A net whose wires all lie above the outputs, or all below them, takes a short trunk over the core instead. The split decoupling groups have a side bus of their own, and links on the lines between the core groups join it to the core bus.
+
+Every internal net carries a text on the met2 label purpose at its first via, so that the extraction (`bados pex`) keeps the schematic's net names. These texts make no port.
+
+### Control families
+
+The four control inputs drive eight local inverters, whose outputs are the gates of the steering switches. The nets fall into two families that switch together. The generator finds them in the sizes file. A driver is a device gated by a port that reaches only gates, its drain is a gate net, and the gates of switches that share a source belong to one family. For the charge pump the families are:
+
+| Family | Control inputs | Gate nets |
+|---|---|---|
+| UP | up, upb | gsp, gdp (outp source), hsm, hdm (outm sink) |
+| DN | dn, dnb | gsm, gdm (outm source), hsp, hdp (outp sink) |
+
+Capacitance from one family to the other family's gate nets moves the switch edges only when UP and DN edges coincide, and it then reads as up/down mismatch on pulses. The families are kept apart in this way:
+
+- In each half of a driver row, the drivers of the PMOS switches form the outer block and the drivers of the NMOS switches the inner block, so each block holds one family. The driver groups keep one row.
+- Wires from an outer block and from the PMOS switches reach the bus on their own half. Wires from an inner block and from the NMOS switches reach trunks beside the axis on their own half, with the control inputs' trunks nearest the axis and between the gate nets of the two families.
+- Each control input therefore has a bus trunk on one half and a trunk beside the axis on the other. A link joins them on the lines above the PMOS driver row, where the generator leaves room for one line per link. Each link spans alike either side of the axis.
+- A net of the axis, other than a rail (vbn, vbnc and vbpc, for example), reaches the current of both families, so a family's tracks and trunks never lie on the line next to one. In a row the family's lines lie nearest the gate bars and the nets of the axis farthest from them, and in the bus the other nets lie between the family trunks and the nets of the axis.
+
+The extracted netlist must hold every capacitance between a net of one family and a gate net of the other below 0.3 fF, and every gate net at 40 fF or less in total, which the drivers are sized for. After a change to the layout, you can check both on `build/pex/chargepump.spice` by summing its capacitors by pair of nets. `tests/test_layout.py` holds the geometry to the rules behind this: no track or trunk of one family comes within three pitches of a track or trunk of the other family's gate nets on the same metal or crosses one, no family net lies beside a net of the axis, and each half of a driver row holds one block per family.
+
+### GDS
+
+laygo2 writes the GDS. klayout.db then finishes the file, because laygo2 0.6.9's GDS export writes its database units as microns and puts pin texts on layer 0: the pass scales the cell from laygo2's 1 nm units and moves each port text onto the label purpose of the metal pin under it. It also adds the texts of the internal nets. klayout.db draws no other shape of its own.
