@@ -6,9 +6,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from bados.errors import BadosError
-from bados.files import read_toml
+from bados.files import KINDS, read_toml, valid
 
 DEVICE_FIELDS = ("name", "model", "drain", "gate", "source", "body", "finger_width", "length", "fingers", "group", "role")
+
+# Kind of every device field; group and role may be empty
+DEVICE_KINDS = {
+    "name": "text", "model": "text", "drain": "text", "gate": "text", "source": "text", "body": "text",
+    "finger_width": "positive", "length": "positive", "fingers": "count",
+}
+OPTIONAL_TEXT = ("group", "role")
 
 
 @dataclass
@@ -51,35 +58,55 @@ class Sizes:
 def read_sizes(path):
     path = Path(path)
     data = read_toml(path, "sizes file", "run bados size")
+    where = f"sizes file {path}"
 
-    try:
-        cell = data["cell"]
-        name, ports = str(cell["name"]), [str(port) for port in cell["ports"]]
-        devices = []
-        for entry in data["device"]:
-            unknown = set(entry) - set(DEVICE_FIELDS)
-            if unknown:
-                raise BadosError(f"sizes file {path}: device {entry.get('name')} has unknown keys {sorted(unknown)}")
-            device = Device(**{key: entry[key] for key in DEVICE_FIELDS if key in entry})
-            check_device(path, device)
-            devices.append(device)
-    except (KeyError, TypeError) as error:
-        raise BadosError(f"sizes file {path} lacks a field: {error}") from None
-    if not devices:
-        raise BadosError(f"sizes file {path} has no devices")
+    unknown = sorted(set(data) - {"cell", "device", "prediction"})
+    if unknown:
+        raise BadosError(f"{where} has unknown tables {', '.join(unknown)}")
+    cell = data.get("cell")
+    if not isinstance(cell, dict):
+        raise BadosError(f"{where} lacks its [cell] table")
+    for key, kind in (("name", "text"), ("ports", "texts")):
+        if key not in cell:
+            raise BadosError(f"{where} lacks [cell] {key} ({KINDS[kind]})")
+        if not valid(kind, cell[key]):
+            raise BadosError(f"{where}: [cell] {key} = {cell[key]!r} must be {KINDS[kind]}")
+
+    entries = data.get("device", [])
+    if not isinstance(entries, list) or not entries:
+        raise BadosError(f"{where} has no [[device]] entries")
+    devices = [read_device(where, number, entry) for number, entry in enumerate(entries, start=1)]
     names = [device.name for device in devices]
-    if len(set(names)) != len(names):
-        raise BadosError(f"sizes file {path} names a device twice")
-    return Sizes(name, ports, devices, dict(data.get("prediction", {})))
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise BadosError(f"{where} names a device twice: {', '.join(twice)}")
+
+    prediction = data.get("prediction", {})
+    if not isinstance(prediction, dict):
+        raise BadosError(f"{where}: [prediction] must be a table")
+    for key, value in prediction.items():
+        if not valid("number", value):
+            raise BadosError(f"{where}: [prediction] {key} = {value!r} must be {KINDS['number']}")
+    return Sizes(cell["name"], list(cell["ports"]), devices, dict(prediction))
 
 
-def check_device(path, device):
-    if isinstance(device.fingers, bool) or not isinstance(device.fingers, int) or device.fingers < 1:
-        raise BadosError(f"sizes file {path}: {device.name} needs a whole, positive number of fingers")
-    for key in ("finger_width", "length"):
-        value = getattr(device, key)
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise BadosError(f"sizes file {path}: {device.name} has {key} = {value!r}")
+def read_device(where, number, entry):
+    """One [[device]] entry, each field checked for presence and kind"""
+    if not isinstance(entry, dict):
+        raise BadosError(f"{where}: device entry {number} must be a table")
+    label = f"device {entry.get('name', number)!s}"
+    unknown = sorted(set(entry) - set(DEVICE_FIELDS))
+    if unknown:
+        raise BadosError(f"{where}: {label} has unknown keys {', '.join(unknown)}")
+    for key, kind in DEVICE_KINDS.items():
+        if key not in entry:
+            raise BadosError(f"{where}: {label} lacks {key} ({KINDS[kind]})")
+        if not valid(kind, entry[key]):
+            raise BadosError(f"{where}: {label} has {key} = {entry[key]!r}, which must be {KINDS[kind]}")
+    for key in OPTIONAL_TEXT:
+        if not isinstance(entry.get(key, ""), str):
+            raise BadosError(f"{where}: {label} has {key} = {entry[key]!r}, which must be a text string")
+    return Device(**{key: entry[key] for key in DEVICE_FIELDS if key in entry})
 
 
 def format_value(value):

@@ -7,7 +7,7 @@ import pytest
 
 from bados.cli import main
 from bados.errors import BadosError
-from bados.layout import generate, mirror, placement, tech
+from bados.layout import draw_layout, generate, mirror, placement, tech
 from bados.layout.chargepump import OUTPUTS
 from bados.sizes import read_sizes, write_sizes
 
@@ -64,7 +64,7 @@ def draw(path, folder):
     sizes = read_sizes(path)
     out = folder / f"{path.stem}.gds"
     print(f"drawing {sizes.name} from {path.name}")
-    return generate(sizes.name, path, out), out
+    return draw_layout(sizes, out), out
 
 
 @pytest.fixture(scope="module")
@@ -204,7 +204,7 @@ def test_finger_counts_in_both_orders(tmp_path):
     for first, second in ((5, 2), (2, 5)):
         path = with_fingers(SMALL, tmp_path, "MNREF", first)
         path = with_fingers(path, tmp_path, "MNOUT", second)
-        cell = generate("small", path, tmp_path / f"small_{first}_{second}.gds")
+        cell = draw_layout(read_sizes(path), tmp_path / f"small_{first}_{second}.gds")
         check_centroids(cell.groups)
         counts = fingers_by_device(cell)
         assert (counts["MNREF"], counts["MNOUT"]) == (first, second)
@@ -460,21 +460,35 @@ def test_unknown_model_and_narrow_finger_fail(tmp_path):
     sizes.device("MPIN").model = "pfet_99v9"
     write_sizes(tmp_path / "model.toml", sizes, ["unknown model"])
     with pytest.raises(BadosError, match="pfet_99v9"):
-        generate("small", tmp_path / "model.toml", tmp_path / "out.gds")
+        draw_layout(read_sizes(tmp_path / "model.toml"), tmp_path / "out.gds")
     sizes = read_sizes(SMALL)
     sizes.device("MPIN").finger_width = 0.4
     write_sizes(tmp_path / "narrow.toml", sizes, ["finger under the minimum"])
     with pytest.raises(BadosError, match="minimum"):
-        generate("small", tmp_path / "narrow.toml", tmp_path / "out.gds")
+        draw_layout(read_sizes(tmp_path / "narrow.toml"), tmp_path / "out.gds")
 
 
-def test_cli_exit_status(tmp_path, capsys):
-    assert main(["layout", "small", "--sizes", str(SMALL), "--out", str(tmp_path / "small.gds")]) == 0
-    assert (tmp_path / "small.gds").is_file()
+def test_cli_exit_status(chargepump, tmp_path, capsys):
+    out = tmp_path / "chargepump.gds"
+    assert main(["layout", "chargepump", "--sizes", str(CHARGEPUMP), "--out", str(out)]) == 0
+    assert out.read_bytes() == chargepump[1].read_bytes()
     assert main(["layout", "chargepump", "--sizes", str(SMALL), "--out", str(tmp_path / "x.gds")]) == 2
+    assert "describes small, not chargepump" in capsys.readouterr().err
     assert main(["layout", "chargepump", "--sizes", str(CASES / "layout_garbled.toml"),
                  "--out", str(tmp_path / "x.gds")]) == 2
     assert "error" in capsys.readouterr().err
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_cell_without_a_generator_is_refused(tmp_path, capsys):
+    # a sizes file of its own name, so only the missing generator can refuse it
+    sizes = read_sizes(SMALL)
+    sizes.name = "ota"
+    write_sizes(tmp_path / "ota.toml", sizes, ["a cell without a generator"])
+    status = main(["layout", "ota", "--sizes", str(tmp_path / "ota.toml"), "--out", str(tmp_path / "ota.gds")])
+    assert status == 2
+    assert "bados layout: error: cell 'ota' has no layout generator" in capsys.readouterr().err
+    assert not (tmp_path / "ota.gds").exists()
 
 
 def test_every_template_draws_on_mapped_layers(tmp_path):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from bados.cli import main
 from bados.errors import BadosError
 from bados.size import size_block
 from bados.sizes import read_sizes, write_sizes
@@ -25,7 +26,8 @@ def spec_with(tmp_path, section, key, value):
             break
     path = tmp_path / "chargepump.toml"
     path.write_text("\n".join(lines) + "\n")
-    assert tomllib.loads(path.read_text())[section][key] != old
+    new = tomllib.loads(path.read_text())[section][key]
+    assert (new, type(new)) != (old, type(old))
     return path
 
 
@@ -61,7 +63,7 @@ def test_unreachable_mismatch_fails(tables, tmp_path):
 
 def test_reference_not_a_whole_ratio_fails(tables, tmp_path):
     spec = spec_with(tmp_path, "pump", "reference_ua", 30.0)
-    with pytest.raises(BadosError, match="whole multiple"):
+    with pytest.raises(BadosError, match=r"\[pump\] current_ua must be a whole multiple of \[pump\] reference_ua"):
         size_block("chargepump", spec, tables, tables / "pelgrom.json")
 
 
@@ -164,3 +166,57 @@ def test_spec_without_startup_fails(tables, tmp_path):
     path.write_text(SPEC.read_text().replace("[startup]", "[start]"))
     with pytest.raises(BadosError, match="lacks"):
         size_block("chargepump", path, tables, tables / "pelgrom.json")
+
+
+# Bad specification values, refused before any table is read
+
+def refuse(tmp_path, capsys, spec, message):
+    """bados size exits with status 2, names the file and the key, and writes nothing"""
+    out = tmp_path / "out" / "chargepump.toml"
+    status = main(["size", "chargepump", "--spec", str(spec), "--lut", str(tmp_path / "no_tables"),
+                   "--out", str(out)])
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert status == 2
+    assert error.startswith("bados size: error: specification ")
+    assert str(spec) in error and message in error
+    assert not out.exists() and not out.parent.exists()
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("pump", "current_ua", '"200"', "[pump] current_ua = '200' must be a positive number"),
+    ("pump", "current_ua", "-200.0", "[pump] current_ua = -200.0 must be a positive number"),
+    ("pump", "reference_ua", "-20.0", "[pump] reference_ua = -20.0 must be a positive number"),
+    ("pump", "current_ua", "0.0", "[pump] current_ua = 0.0 must be a positive number"),
+    ("mirror", "max_nmos_fingers", "10.0", "[mirror] max_nmos_fingers = 10.0 must be a whole number"),
+    ("mirror", "max_nmos_fingers", "true", "[mirror] max_nmos_fingers = True must be a whole number"),
+    ("mirror", "nmos", "7", "[mirror] nmos = 7 must be a text string"),
+    ("mirror", "nmos", '"pfet_01v8"', "[mirror] nmos = 'pfet_01v8' must be one of nfet_01v8"),
+    ("mirror", "pmos", '"pfet_99v9"', "[mirror] pmos = 'pfet_99v9' must be one of pfet_01v8"),
+    ("supply", "corner", '"nokit_tt"', "[supply] corner = 'nokit_tt' must be one of tt"),
+    ("cascode", "lengths", "[0.5, 0.35]", "[cascode] lengths = [0.5, 0.35] must be a list of positive numbers"),
+    ("cascode", "lengths", "[]", "[cascode] lengths = [] must be a list of positive numbers"),
+    ("cascode", "lengths", '["0.5"]', "[cascode] lengths = ['0.5'] must be a list of positive numbers"),
+    ("driver", "wire_ff", "-1.0", "[driver] wire_ff = -1.0 must be a number of zero or more"),
+    ("pump", "hold_swing", "0.9", "[pump] hold_swing = 0.9 must be under half of [supply] vdd"),
+])
+def test_bad_spec_value_is_refused(tmp_path, capsys, section, key, value, message):
+    refuse(tmp_path, capsys, spec_with(tmp_path, section, key, value), message)
+
+
+def test_negative_current_and_reference_name_both_keys(tmp_path, capsys):
+    spec = spec_with(tmp_path, "pump", "current_ua", "-200.0")
+    text = spec.read_text().replace("reference_ua = 20.0", "reference_ua = -20.0")
+    spec.write_text(text)
+    refuse(tmp_path, capsys, spec, "[pump] current_ua = -200.0 must be a positive number; "
+                                   "[pump] reference_ua = -20.0 must be a positive number")
+
+
+def test_missing_and_unknown_keys_are_named(tmp_path, capsys):
+    spec = tmp_path / "chargepump.toml"
+    spec.write_text(SPEC.read_text().replace("drift_pct = 0.1", "drift = 0.1"))
+    refuse(tmp_path, capsys, spec, "lacks [pump] drift_pct (a positive number)")
+    spec.write_text(SPEC.read_text() + "\n[extra]\nvalue = 1\n")
+    refuse(tmp_path, capsys, spec, "has unknown keys [extra]")
+    spec.write_text(SPEC.read_text().replace("drift_pct = 0.1", "drift_pct = 0.1\ndrift_ppm = 3"))
+    refuse(tmp_path, capsys, spec, "has unknown keys [pump] drift_ppm")

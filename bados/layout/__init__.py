@@ -4,30 +4,41 @@ from pathlib import Path
 
 from bados.errors import BadosError
 
+# Cells with a generator of their own
+GENERATORS = ("chargepump",)
+
 
 def add_parser(subparsers):
     parser = subparsers.add_parser("layout", help="draw a cell from its sizes file with laygo2 and write its GDS")
-    parser.add_argument("cell", help="cell name, as in [cell] name of the sizes file")
-    parser.add_argument("--sizes", help="sizes file (default design/sizes/CELL.toml)")
+    parser.add_argument("cell", help=f"cell name, one of {', '.join(GENERATORS)}")
+    parser.add_argument("--sizes", help="sizes file (default build/sizes/CELL.toml)")
     parser.add_argument("--out", help="GDS file to write (default build/gds/CELL.gds)")
     parser.set_defaults(func=run)
 
 
-def generate(cell, sizes_path, out_path):
-    """Read the sizes, draw the cell and write its GDS; returns the CellLayout"""
-    from bados.sizes import read_sizes
+def draw_layout(sizes, out_path):
+    """Draw sizes with the pump's mirrored floorplan and write the GDS; returns the CellLayout"""
     from bados.layout import chargepump, gds
 
-    sizes = read_sizes(sizes_path)
-    if sizes.name != cell:
-        raise BadosError(f"sizes file {sizes_path} describes {sizes.name}, not {cell}")
     layout = chargepump.build(sizes)
     gds.export(layout.design, out_path, layout.names)
     return layout
 
 
+def generate(cell, sizes_path, out_path):
+    """Read the sizes of a cell that has a generator, draw it and write its GDS"""
+    from bados.sizes import read_sizes
+
+    if cell not in GENERATORS:
+        raise BadosError(f"cell {cell!r} has no layout generator; cells with one: {', '.join(GENERATORS)}")
+    sizes = read_sizes(sizes_path)
+    if sizes.name != cell:
+        raise BadosError(f"sizes file {sizes_path} describes {sizes.name}, not {cell}")
+    return draw_layout(sizes, out_path)
+
+
 def run(args):
-    sizes_path = Path(args.sizes or f"design/sizes/{args.cell}.toml")
+    sizes_path = Path(args.sizes or f"build/sizes/{args.cell}.toml")
     out_path = Path(args.out or f"build/gds/{args.cell}.gds")
     layout = generate(args.cell, sizes_path, out_path)
     devices = len({part.name for group in layout.groups for part in group.parts})

@@ -5,13 +5,37 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from bados import kit as kits
 from bados.errors import BadosError
+from bados.files import check_schema
 from bados.lut import load_table
 from bados.pelgrom import read_coefficients
 from bados.sizes import Device, Sizes
 
 
 MAX_WIDTH = 1000.0
+
+# Every key of the specification and the kind of its value
+SPEC_SCHEMA = {
+    "cell": {"name": "text", "ports": "texts"},
+    "supply": {"vdd": "positive", "corner": "text", "headroom_corner": "text", "headroom_vdd": "positive"},
+    "pump": {"current_ua": "positive", "reference_ua": "positive", "hold_swing": "positive",
+             "mismatch_3sigma_pct": "positive", "drift_pct": "positive", "pulse_error_pct": "positive"},
+    "mirror": {"nmos": "text", "pmos": "text", "finger_width": "positive", "max_nmos_fingers": "count",
+               "max_pmos_fingers": "count", "min_length": "positive", "max_vdsat": "positive",
+               "vds_margin": "positive"},
+    "cascode": {"nmos_finger_width": "positive", "pmos_finger_width": "positive", "nmos_gm_id": "positive",
+                "pmos_gm_id": "positive", "lengths": "positives"},
+    "steering": {"nmos_finger_width": "positive", "pmos_finger_width": "positive", "length": "positive",
+                 "drop": "positive"},
+    "driver": {"finger_width": "positive", "length": "positive", "pmos_ratio": "count", "edge_ps": "positive",
+               "turn_on_ratio": "count", "wire_ff": "nonnegative"},
+    "buffer": {"tail_ua": "positive", "pair_finger_width": "positive", "pair_fingers": "count",
+               "pair_length": "positive", "load_fingers": "count", "load_length": "positive"},
+    "decap": {"finger_width": "positive", "length": "positive", "bias_pf": "positive"},
+    "bias": {"current_ua": "positive", "finger_width": "positive", "max_sink_fingers": "count"},
+    "startup": {"finger_width": "positive", "length": "positive", "pull_up_length": "positive"},
+}
 
 
 @dataclass
@@ -124,8 +148,33 @@ def choose_mirrors(ntable, ptable, spec, pelgrom_n, pelgrom_p):
 def reference_ratio(spec):
     ratio = spec["pump"]["current_ua"] / spec["pump"]["reference_ua"]
     if abs(ratio - round(ratio)) > 1e-9 or round(ratio) < 1:
-        raise BadosError("the pump current must be a whole multiple of the reference current")
+        raise BadosError("[pump] current_ua must be a whole multiple of [pump] reference_ua, "
+                         f"not {ratio:g} times it")
     return int(round(ratio))
+
+
+def check_spec(spec, path):
+    """Kinds of every value, then the devices, corners and ranges that the sizer relies on"""
+    check_schema(spec, path, "specification", SPEC_SCHEMA)
+    where = f"specification {path}"
+    for key, polarity in (("nmos", "n"), ("pmos", "p")):
+        name = spec["mirror"][key]
+        if name not in kits.DEVICES or kits.DEVICES[name].polarity != polarity:
+            names = ", ".join(sorted(n for n, d in kits.DEVICES.items() if d.polarity == polarity))
+            raise BadosError(f"{where}: [mirror] {key} = {name!r} must be one of {names}")
+    corners = kits.load_corners()
+    for key in ("corner", "headroom_corner"):
+        if spec["supply"][key] not in corners:
+            raise BadosError(f"{where}: [supply] {key} = {spec['supply'][key]!r} must be one of "
+                             + ", ".join(corners))
+    for key in ("vdd", "headroom_vdd"):
+        if spec["pump"]["hold_swing"] >= spec["supply"][key] / 2:
+            raise BadosError(f"{where}: [pump] hold_swing = {spec['pump']['hold_swing']:g} must be under half "
+                             f"of [supply] {key}")
+    try:
+        reference_ratio(spec)
+    except BadosError as error:
+        raise BadosError(f"{where}: {error}") from None
 
 
 def round_up(value, multiple):
