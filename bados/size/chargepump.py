@@ -9,7 +9,7 @@ from bados import kit as kits
 from bados.errors import BadosError
 from bados.files import check_schema
 from bados.lut import load_table
-from bados.pelgrom import read_coefficients
+from bados.pelgrom import read_grid
 from bados.sizes import Device, Sizes
 
 
@@ -59,21 +59,20 @@ class Mirror:
 
 
 def read_pelgrom(path, model):
-    """Pair coefficients A_VT in V um and A_beta as a fraction um"""
-    entry = read_coefficients(path, model)
-    try:
-        a_vt, a_beta = float(entry["a_vt_mv_um"]) * 1e-3, float(entry["a_beta_pct_um"]) * 1e-2
-    except (TypeError, ValueError):
-        raise BadosError(f"mismatch coefficients {path}: {model} has no numeric A_VT or A_beta") from None
-    if not (math.isfinite(a_vt) and a_vt > 0 and math.isfinite(a_beta)):
-        raise BadosError(f"mismatch coefficients {path}: {model} has A_VT {a_vt} and A_beta {a_beta}")
-    # a fit through the origin can leave a small negative A_beta where the kit varies VT only
-    return a_vt, max(a_beta, 0.0)
+    """Mismatch of a pair of like devices at each fitted width and length"""
+    return read_grid(path, model)
 
 
-def current_sigma(gm_id, area, a_vt, a_beta):
-    """Relative current sigma of one device; the coefficients are pair values, hence sqrt 2"""
-    return math.hypot(gm_id * a_vt, a_beta) / math.sqrt(2.0 * area)
+def current_sigma(gm_id, sigma_vt, sigma_beta):
+    """Relative current sigma of one device from the pair sigmas in V and as a fraction, hence sqrt 2"""
+    return math.hypot(gm_id * sigma_vt, sigma_beta) / math.sqrt(2.0)
+
+
+def device_sigma(grid, gm_id, width, length):
+    """Relative current sigma of one device of total width and length, read off the mismatch grid"""
+    # a fit through the origin can leave a small negative beta term where the kit varies VT only
+    sigma_beta = max(grid.sigma_beta_pct(width, length), 0.0) * 1e-2
+    return current_sigma(gm_id, grid.sigma_vt_mv(width, length) * 1e-3, sigma_beta)
 
 
 def mirror_point(table, fingers, finger_width, length, current, margin, pelgrom):
@@ -87,7 +86,7 @@ def mirror_point(table, fingers, finger_width, length, current, margin, pelgrom)
     vgs = table.vgs_for("id_w", id_w, length, vds, 0.0, finger_width)
     gm_id = table.lookup("gm_id", length, VGS=vgs, VDS=vds, finger_width=finger_width)
     gds = table.lookup("gds_w", length, VGS=vgs, VDS=vds, finger_width=finger_width) * fingers * finger_width
-    sigma = current_sigma(gm_id, fingers * finger_width * length, *pelgrom)
+    sigma = device_sigma(pelgrom, gm_id, fingers * finger_width, length)
     return Mirror(table.device, fingers, finger_width, length, vgs, vds, vdsat, gm_id, gds, sigma)
 
 
@@ -107,23 +106,32 @@ def choose_mirrors(ntable, ptable, spec, pelgrom_n, pelgrom_p):
     target = pump["mismatch_3sigma_pct"] / 100.0 / 3.0
     width = mirror["finger_width"]
 
-    nmos_options, pmos_options = [], []
-    nfingers = mirror["max_nmos_fingers"]
-    for length in ntable.axes["length"]:
+    nmos_options, pmos_options, outside = [], [], []
+
+    def consider(options, table, grid, fingers, length):
         if length < mirror["min_length"]:
-            continue
-        point = try_mirror(ntable, nfingers, width, length, current, mirror["vds_margin"], pelgrom_n)
+            return
+        if not grid.covers(fingers * width, length):
+            outside.append(f"{table.device} {fingers * width:g} x {length:g} um")
+            return
+        point = try_mirror(table, fingers, width, length, current, mirror["vds_margin"], grid)
         if point and point.vdsat <= mirror["max_vdsat"]:
-            nmos_options.append(point)
+            options.append(point)
+
+    for length in ntable.axes["length"]:
+        consider(nmos_options, ntable, pelgrom_n, mirror["max_nmos_fingers"], float(length))
     for pfingers in range(ratio, mirror["max_pmos_fingers"] + 1, ratio):
         for length in ptable.axes["length"]:
-            if length < mirror["min_length"]:
-                continue
-            point = try_mirror(ptable, pfingers, width, length, current, mirror["vds_margin"], pelgrom_p)
-            if point and point.vdsat <= mirror["max_vdsat"]:
-                pmos_options.append(point)
+            consider(pmos_options, ptable, pelgrom_p, pfingers, float(length))
+
+    # a size outside the fitted mismatch grid has no mismatch figure, so it is left out and said
+    ranges = "; ".join(grid.range_text() for grid in (pelgrom_n, pelgrom_p))
+    if outside:
+        print(f"size: {len(outside)} mirror candidate(s) outside the mismatch grid left out, "
+              f"such as {outside[0]} ({ranges})", flush=True)
     if not nmos_options or not pmos_options:
-        raise BadosError("no mirror length keeps VDSAT under the limit; lower the pump current or raise max_vdsat")
+        raise BadosError("no mirror length keeps VDSAT under the limit within the mismatch grid "
+                         f"({ranges}); lower the pump current or raise max_vdsat")
 
     best = None
     for nmos in nmos_options:
