@@ -1,24 +1,37 @@
 # BADOS build
 
-PYTHON ?= python3
 HERE := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
+# Virtual environment
+# laygo2 0.6.9 does not declare numpy, pyyaml and matplotlib, so they are pinned beside it
+PACKAGES = numpy==2.4.6 laygo2==0.6.9 pyyaml==6.0.5 matplotlib==3.11.2 gdspy==1.6.13 pytest==9.2.0 klayout==0.30.12
+BASE_PYTHON ?= python3
+VENV = build/venv
+VENV_STAMP = $(VENV)/bados-packages
+PYTHON = $(HERE)/$(VENV)/bin/python
+
 # A patched copy of the tree must run its own source, so the package is taken from
-# this Makefile's folder and never from an installed copy.
+# this Makefile's folder ahead of the venv's link to the original tree.
 BADOS = PYTHONPATH=$(HERE) $(PYTHON) -m bados
+
+# Parallel ngspice runs of the tables and the Pelgrom fit
+JOBS ?= $(shell nproc)
 
 BLOCK = chargepump
 DEVICES = nfet_01v8 pfet_01v8
 CORNERS = tt ss_hot
+LIMITS_FILE = signoff/sampler.limits.toml
 
-# Python sources of each step, following the package's imports
-COMMON_SOURCES = bados/__init__.py bados/__main__.py bados/cli.py bados/errors.py
-LUT_SOURCES = $(COMMON_SOURCES) $(wildcard bados/kit.py bados/spice.py bados/lut.py)
-PELGROM_SOURCES = $(LUT_SOURCES) $(wildcard bados/pelgrom.py)
-SIZE_SOURCES = $(LUT_SOURCES) $(wildcard bados/sizes.py bados/size/*.py bados/gain.py)
-SCHEMATIC_SOURCES = $(COMMON_SOURCES) bados/sizes.py bados/xschem.py
-LAYOUT_SOURCES = $(COMMON_SOURCES) bados/sizes.py $(wildcard bados/layout/*.py bados/layout/*/*.py)
-PEX_SOURCES = $(COMMON_SOURCES) bados/sizes.py bados/pex.py
+# Python sources of each step, following the imports of the code that the step runs.
+# Every command also imports the other commands' modules, which only add their options.
+CLI_SOURCES = bados/__init__.py bados/__main__.py bados/cli.py bados/errors.py
+LUT_SOURCES = $(CLI_SOURCES) bados/files.py bados/kit.py bados/spice.py bados/lut.py
+PELGROM_SOURCES = $(LUT_SOURCES) bados/pelgrom.py
+SIZES_SOURCES = $(CLI_SOURCES) bados/files.py bados/sizes.py
+SIZE_SOURCES = $(PELGROM_SOURCES) $(SIZES_SOURCES) $(wildcard bados/size/*.py)
+SCHEMATIC_SOURCES = $(SIZES_SOURCES) bados/xschem.py
+LAYOUT_SOURCES = $(SIZES_SOURCES) $(wildcard bados/layout/*.py)
+PEX_SOURCES = $(SIZES_SOURCES) bados/pex.py
 
 # Build products
 LUT_FILES = $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/lut/$(device)_$(corner).npz))
@@ -32,47 +45,64 @@ PEX_FILE = build/pex/$(BLOCK).spice
 # A failed step leaves no half-written file behind
 .DELETE_ON_ERROR:
 
-.PHONY: all test lut pelgrom sizes schematic layout pex views design signoff clean
+.PHONY: all test venv lut pelgrom sizes schematic layout pex views design signoff clean FORCE
 
 all: lut pelgrom views signoff
 
-test:
-	PYTHONPATH=$(HERE) $(PYTHON) -m pytest -q tests
+# Unit tests, after the tables and the fit that they read
+test: lut pelgrom | $(VENV_STAMP)
+	PYTHONPATH=$(HERE) $(PYTHON) -m pytest -v tests
+
+# Install the pinned packages, and link the package to this tree as an editable install
+# does. pip runs again only when the list above differs from the one installed.
+venv: $(VENV_STAMP)
+
+ifneq ($(strip $(file < $(VENV_STAMP))),$(strip $(PACKAGES)))
+$(VENV_STAMP): FORCE
+endif
+
+$(VENV_STAMP):
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --disable-pip-version-check --no-input --progress-bar off $(PACKAGES)
+	printf '%s\n' '$(HERE)' > "$$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_path("purelib"))')/bados.pth"
+	printf '%s\n' '#!/bin/sh' 'exec "$$(dirname "$$0")/python" -m bados "$$@"' > $(VENV)/bin/bados
+	chmod +x $(VENV)/bin/bados
+	printf '%s\n' '$(strip $(PACKAGES))' > $@
 
 # Lookup tables and mismatch fits
 lut: $(LUT_FILES)
 
-# bados lut skips a table whose sweep has not changed, so the tables are touched
-# afterwards to keep make from asking again
-$(LUT_FILES) &: $(LUT_SOURCES)
-	$(BADOS) lut --devices $(DEVICES) --corners $(CORNERS) --out build/lut
-	touch -c $(LUT_FILES)
+# bados lut runs every time, because it also sweeps again a table that does not load.
+# It leaves an up-to-date table alone, and make reads the times again after the
+# recipe, so the later steps follow only the tables that were written.
+$(LUT_FILES) &: $(LUT_SOURCES) $(LIMITS_FILE) FORCE | $(VENV_STAMP)
+	$(BADOS) lut --devices $(DEVICES) --corners $(CORNERS) --jobs $(JOBS) --out build/lut
 
 pelgrom: $(PELGROM_FILE)
 
-$(PELGROM_FILE): $(PELGROM_SOURCES)
-	$(BADOS) pelgrom --devices $(DEVICES) --out $@
+$(PELGROM_FILE): $(PELGROM_SOURCES) $(LIMITS_FILE) | $(VENV_STAMP)
+	$(BADOS) pelgrom --devices $(DEVICES) --jobs $(JOBS) --out $@
 
 # Sizes, schematic, netlist and layout of the block
 sizes: $(SIZES_FILE)
 
-$(SIZES_FILE): spec/$(BLOCK).toml $(SIZE_SOURCES) $(LUT_FILES) $(PELGROM_FILE)
+$(SIZES_FILE): spec/$(BLOCK).toml $(LIMITS_FILE) $(SIZE_SOURCES) $(LUT_FILES) $(PELGROM_FILE) | $(VENV_STAMP)
 	$(BADOS) size $(BLOCK) --spec spec/$(BLOCK).toml --lut build/lut --out $@
 
 schematic: $(SCHEMATIC_FILES) $(NETLIST_FILE)
 
-$(SCHEMATIC_FILES) $(NETLIST_FILE) &: $(SIZES_FILE) $(SCHEMATIC_SOURCES)
+$(SCHEMATIC_FILES) $(NETLIST_FILE) &: $(SIZES_FILE) $(SCHEMATIC_SOURCES) | $(VENV_STAMP)
 	$(BADOS) schematic $(BLOCK) --sizes $(SIZES_FILE) --sch-dir build/xschem --netlist-dir build/netlist
 
 layout: $(GDS_FILE)
 
-$(GDS_FILE): $(SIZES_FILE) $(LAYOUT_SOURCES)
+$(GDS_FILE): $(SIZES_FILE) $(LAYOUT_SOURCES) | $(VENV_STAMP)
 	$(BADOS) layout $(BLOCK) --sizes $(SIZES_FILE) --out $@
 
 # Magic's extraction with the fingers of each device merged, which the sign-off simulates
 pex: $(PEX_FILE)
 
-$(PEX_FILE): $(GDS_FILE) $(SIZES_FILE) $(PEX_SOURCES)
+$(PEX_FILE): $(GDS_FILE) $(SIZES_FILE) $(PEX_SOURCES) | $(VENV_STAMP)
 	$(BADOS) pex $(BLOCK) --gds $(GDS_FILE) --sizes $(SIZES_FILE) --out $@
 
 views: sizes schematic layout pex
@@ -83,9 +113,12 @@ design: $(SIZES_FILE) $(SCHEMATIC_FILES)
 	cp $(SIZES_FILE) design/sizes/$(BLOCK).toml
 	cp $(SCHEMATIC_FILES) design/xschem/
 
+# The sign-off takes every core, whatever JOBS says
 signoff: views
 	signoff run signoff/sampler.toml
 
 # Build products, leaving the virtual environment in place
 clean:
 	rm -rf build/lut build/sizes build/xschem build/netlist build/gds build/pex build/signoff
+
+FORCE:

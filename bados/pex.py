@@ -188,11 +188,11 @@ def add_parser(subparsers):
     parser = subparsers.add_parser("pex", help="extract a cell's layout with Magic, merging parallel fingers")
     parser.add_argument("cell", help="cell name, as in [cell] name of the sizes file")
     parser.add_argument("--gds", help="layout to extract (default build/gds/CELL.gds)")
-    parser.add_argument("--sizes", help="sizes file that gives the port order (default design/sizes/CELL.toml)")
+    parser.add_argument("--sizes", help="sizes file that gives the port order (default build/sizes/CELL.toml)")
     parser.add_argument("--out", help="netlist to write (default build/pex/CELL.spice)")
     parser.set_defaults(func=run)
 
 
 def run(args):
     extract(args.cell, args.gds or f"build/gds/{args.cell}.gds", args.out or f"build/pex/{args.cell}.spice",
-            args.sizes or f"design/sizes/{args.cell}.toml")
+            args.sizes or f"build/sizes/{args.cell}.toml")

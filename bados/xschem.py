@@ -41,14 +41,14 @@ def add_parser(subparsers):
         "schematic with xschem into BLOCK.spice.",
     )
     parser.add_argument("block", help="cell name, such as chargepump")
-    parser.add_argument("--sizes", help="sizes file (default design/sizes/BLOCK.toml)")
-    parser.add_argument("--sch-dir", default="design/xschem", help="folder for BLOCK.sch and BLOCK.sym")
+    parser.add_argument("--sizes", help="sizes file (default build/sizes/BLOCK.toml)")
+    parser.add_argument("--sch-dir", default="build/xschem", help="folder for BLOCK.sch and BLOCK.sym")
     parser.add_argument("--netlist-dir", default="build/netlist", help="folder for BLOCK.spice")
     parser.set_defaults(func=run)
 
 
 def run(args):
-    sizes_path = Path(args.sizes or f"design/sizes/{args.block}.toml")
+    sizes_path = Path(args.sizes or f"build/sizes/{args.block}.toml")
     cell = read_sizes(sizes_path)
     if cell.name != args.block:
         raise BadosError(f"{sizes_path} sizes cell {cell.name}, not {args.block}")

@@ -10,23 +10,30 @@ You need these tools on your PATH:
 - xschem (3.4 or later)
 - Magic and Netgen, which the sign-off uses for extraction and LVS
 - KLayout, which the sign-off uses for DRC
-- Python 3.11 with the packages numpy, laygo2 0.6.9, pyyaml, matplotlib, gdspy, klayout and pytest
+- GNU Make (4.4 or later)
+- Python 3.11 or later with its `venv` module
 - `signoff`, the sign-off command of the project
 
 The sky130A PDK must be installed under `$PDK_ROOT`, so that `$PDK_ROOT/sky130A` holds the kit's models and its xschem, Magic, Netgen and KLayout set-up. xschem keeps its own settings in `$HOME/.xschem`, which `bados schematic` creates when it is missing.
 
-laygo2 0.6.9 does not declare its own dependencies, so install numpy, pyyaml and matplotlib beside it:
-
-    python3 -m venv build/venv
-    build/venv/bin/pip install numpy==2.4.6 laygo2==0.6.9 pyyaml==6.0.5 matplotlib==3.11.2 gdspy==1.6.13 pytest==9.2.0 klayout==0.30.12
-    export PATH=$PWD/build/venv/bin:$PATH
+The Python packages (numpy, laygo2, pyyaml, matplotlib, gdspy, klayout and pytest) are pinned in the Makefile's `PACKAGES`, and the build installs them from PyPI itself.
 
 ## Building and testing
 
-Run `make` in the repository's root. It sweeps the lookup tables, fits the mismatch coefficients, sizes the charge pump, writes its schematic, netlist and layout, extracts the layout, and runs the sign-off. Everything it builds goes under `build/`. The Makefile runs the package from its own folder (with `PYTHONPATH` set to it), so a copy of the tree always runs its own source. Set `PYTHON` to choose the interpreter (the default is `python3`).
+On a fresh machine with the tools above, you set up, test and build the project with two commands in the repository's root:
+
+    make test
+    make
+
+`make test` creates the virtual environment `build/venv`, sweeps the lookup tables and fits the mismatch coefficients that the tests read, and runs the unit tests with one line for each test and its seconds. `make` then sizes the charge pump, writes its schematic, netlist and layout, extracts the layout, and runs the sign-off. Its last line is the sign-off's verdict, which today is `SIGNOFF OPEN`, with the open items listed in `signoff/pending`. On a machine with two cores, `make test` takes TIME_TEST from a fresh clone and `make` takes TIME_MAKE after it. Everything they build goes under `build/`.
+
+The virtual environment holds the packages of `PACKAGES` and links the package to this tree, as an editable install does, so `build/venv/bin/bados` runs the tree's source from any folder. pip runs again only when `PACKAGES` changes. Set `BASE_PYTHON` to choose the interpreter that the environment is made from (the default is `python3`). Every step runs the environment's Python with `PYTHONPATH` set to the Makefile's folder, so a copy of the tree always runs its own source.
+
+The tables and the fit run `JOBS` ngspice runs at a time (the default is the number of cores, as `nproc` gives it). The sign-off is not limited by `JOBS` and uses every core of its own.
 
 | Target | Builds |
 |---|---|
+| `make venv` | `build/venv` with the pinned packages and `build/venv/bin/bados` |
 | `make lut` | the tables of nfet_01v8 and pfet_01v8 at tt and ss_hot, such as `build/lut/nfet_01v8_tt.npz` |
 | `make pelgrom` | `build/lut/pelgrom.json` |
 | `make sizes` | `build/sizes/chargepump.toml` from `spec/chargepump.toml` |
@@ -36,24 +43,24 @@ Run `make` in the repository's root. It sweeps the lookup tables, fits the misma
 | `make views` | sizes, schematic, layout and extracted netlist |
 | `make signoff` | runs `signoff run signoff/sampler.toml` |
 | `make design` | copies the built sizes and xschem views into `design/` |
-| `make test` | runs the unit tests with `python3 -m pytest -q tests` |
+| `make test` | builds the tables and the fit, then runs the unit tests with `pytest -v tests` |
 
-Each file target depends on the Python sources of its step, so make rebuilds only what a change touches. The unit tests need xschem and the PDK but no sign-off output.
+Each file target depends on the Python modules that its step imports and on the files that it reads (the tables, the fit and the sizes also depend on `signoff/sampler.limits.toml`, which sets each corner's supply and temperature), so make rebuilds only what a change touches. `make lut` runs `bados lut` every time. It leaves each table whose own key is current untouched and sweeps again a table that is missing, out of date or does not load, and the later steps follow only the tables that it writes. For the same reason `make -n` always lists the table step. The unit tests need xschem and the PDK but no sign-off output.
 
 The sizes file and the xschem views in `design/` are committed, and the sign-off holds them equal to the ones that the build makes. After a change to the sizer or to the schematic writer, run `make views design` and commit what changed in `design/`.
 
 ## Commands
 
-The tool is one Python package with the command `python3 -m bados` (or `bados` once the package is installed). Data flows one way, and each command reads the files that the one before it wrote.
+The tool is one Python package. The build installs its command as `build/venv/bin/bados`, which runs from any folder, so you can put `build/venv/bin` on your PATH and call it as `bados`. Data flows one way, and each command reads the files that the one before it wrote.
 
 | Command | Reads | Writes |
 |---|---|---|
 | `bados lut --devices nfet_01v8 pfet_01v8 --corners tt` | the kit's models | `build/lut/DEVICE_CORNER.npz` (or `--out DIR`) |
 | `bados pelgrom --devices nfet_01v8 pfet_01v8` | the kit's mismatch models | `build/lut/pelgrom.json` (or `--out FILE`) |
-| `bados size BLOCK` | `spec/BLOCK.toml` (or `--spec FILE`), the tables in `build/lut` (or `--lut DIR`) | `design/sizes/BLOCK.toml` (or `--out FILE`) |
-| `bados schematic BLOCK` | `design/sizes/BLOCK.toml` (or `--sizes FILE`) | `BLOCK.sch` and `BLOCK.sym` in `design/xschem` (or `--sch-dir DIR`), `BLOCK.spice` in `build/netlist` (or `--netlist-dir DIR`) |
-| `bados layout BLOCK` | `design/sizes/BLOCK.toml` (or `--sizes FILE`) | `build/gds/BLOCK.gds` (or `--out FILE`) |
-| `bados pex BLOCK` | `build/gds/BLOCK.gds` (or `--gds FILE`), the sizes file for the port order (or `--sizes FILE`) | `build/pex/BLOCK.spice` (or `--out FILE`) |
+| `bados size BLOCK` | `spec/BLOCK.toml` (or `--spec FILE`), the tables in `build/lut` (or `--lut DIR`) | `build/sizes/BLOCK.toml` (or `--out FILE`) |
+| `bados schematic BLOCK` | `build/sizes/BLOCK.toml` (or `--sizes FILE`) | `BLOCK.sch` and `BLOCK.sym` in `build/xschem` (or `--sch-dir DIR`), `BLOCK.spice` in `build/netlist` (or `--netlist-dir DIR`) |
+| `bados layout CELL` | `build/sizes/CELL.toml` (or `--sizes FILE`) | `build/gds/CELL.gds` (or `--out FILE`) |
+| `bados pex CELL` | `build/gds/CELL.gds` (or `--gds FILE`), `build/sizes/CELL.toml` for the port order (or `--sizes FILE`) | `build/pex/CELL.spice` (or `--out FILE`) |
 
 A command that cannot do its work prints `bados COMMAND: error: ...` and exits with status 2.
 
@@ -91,7 +98,7 @@ The command holds the netlist to the sizes file. It fails when xschem fails, whe
 
 `bados pex` runs Magic with the kit's set-up and the same extraction settings as a plain Magic extraction (all coupling capacitance, no wire resistance), and asks Magic to merge the parallel fingers of each device. Magic writes a merged device as one finger with a multiplier M, which would give all its fingers one mismatch draw, so `bados pex` writes it as one device of the whole width with nf set to the finger count, as the schematic does. Every capacitor is kept. The merge matters for run time. Every finger is a device of its own in Magic's plain netlist (516 devices for the pump), and ngspice took 324 s of analysis for one pulse train of the cp bench at tt on it, against 27 s on the merged netlist of 66 devices (one run of each on the same layout). The sign-off makes 35 bench runs of three trains each, and 5 more for the fault.
 
-The continuous integration script `.ci/run` creates the virtual environment under `build/venv`, runs `make test`, builds every netlist and layout from source with `make lut pelgrom views`, runs the sign-off whole and prints `signoff/pending` with the wall time of every stage. It needs no packages from the system's package manager beyond the tools listed above.
+The continuous integration script `.ci/run` runs `make test` and then `make`, so it builds every netlist and layout from source and runs the sign-off whole. It prints `signoff/pending` and the wall time of every stage. It needs no packages from the system's package manager beyond the tools listed above.
 
 ## Repository layout
 
