@@ -529,3 +529,11 @@ def test_mirror_rows_hold_equal_units():
             assert per_row == per_row[::-1]
             part = plan.by_name[name]
             assert sum(per_row) == part.fingers // 2
+
+
+def test_layout_reads_and_writes_under_build_by_default(chargepump, tmp_path, monkeypatch):
+    (tmp_path / "build" / "sizes").mkdir(parents=True)
+    (tmp_path / "build" / "sizes" / "chargepump.toml").write_text(CHARGEPUMP.read_text())
+    monkeypatch.chdir(tmp_path)
+    assert main(["layout", "chargepump"]) == 0
+    assert (tmp_path / "build" / "gds" / "chargepump.gds").read_bytes() == chargepump[1].read_bytes()

@@ -220,3 +220,12 @@ def test_missing_and_unknown_keys_are_named(tmp_path, capsys):
     refuse(tmp_path, capsys, spec, "has unknown keys [extra]")
     spec.write_text(SPEC.read_text().replace("drift_pct = 0.1", "drift_pct = 0.1\ndrift_ppm = 3"))
     refuse(tmp_path, capsys, spec, "has unknown keys [pump] drift_ppm")
+
+
+def test_size_writes_under_build_by_default(tables, tmp_path, monkeypatch):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "chargepump.toml").write_text(SPEC.read_text())
+    monkeypatch.chdir(tmp_path)
+    assert main(["size", "chargepump", "--lut", str(tables)]) == 0
+    assert (tmp_path / "build" / "sizes" / "chargepump.toml").is_file()
+    assert not (tmp_path / "design").exists()
