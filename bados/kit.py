@@ -1,6 +1,7 @@
 """Process kit and devices"""
 
 import hashlib
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -16,7 +17,14 @@ LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "sampler.limi
 
 # The steering switches of the pump sit near mid-supply, so thin devices are swept to 1.2 V of back bias
 THIN_VSB = (0.0, 0.3, 0.6, 0.9, 1.2)
-THIN_LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+
+# Every edge of the kit's L bins is a swept length, because a lookup
+# interpolates within one bin only (thin bins 0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8 um,
+# thick bins 0.5, 0.6, 0.8, 1, 2, 4, 8 um).
+THIN_LENGTHS = (
+    0.15, 0.155, 0.17, 0.18, 0.19, 0.205, 0.23, 0.25, 0.28, 0.31, 0.35, 0.42, 0.5,
+    0.6, 0.7, 0.85, 1.0, 1.2, 1.6, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0,
+)
 THICK_LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.4, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 LAYOUT_FINGER_WIDTHS = (1.0, 2.0, 4.0, 8.0)
 MISMATCH_SIZES = ((2.0, 2.0), (4.0, 4.0), (8.0, 8.0), (16.0, 16.0))
@@ -31,8 +39,10 @@ class Device:
     supply: str
     lengths: tuple
     finger_widths: tuple = LAYOUT_FINGER_WIDTHS
-    vgs_step: float = 0.025
+    vgs_step: float = 0.05
     vds_step: float = 0.1
+    vds_fine_step: float = 0.025
+    vds_fine_top: float = 0.2
     vsb: tuple = (0.0, 0.3, 0.6)
     mismatch_sizes: tuple = MISMATCH_SIZES
 
@@ -46,16 +56,18 @@ class Device:
 
 
 # Device catalogue
-# The thick-oxide sweeps use coarser steps so that a table stays near 10 MB
-# over the wider 3.3 V range.
+# VDS is swept in fine steps up to vds_fine_top, where the current bends
+# most, and in vds_step above. The thick-oxide sweeps use coarser steps so
+# that a table stays near 10 MB over the wider 3.3 V range.
+THICK_STEPS = {"vds_step": 0.15, "vds_fine_step": 0.05, "vds_fine_top": 0.3}
 DEVICES = {
     device.name: device
     for device in (
         Device("nfet_01v8", "n", 0.15, 0.36, "vdd", THIN_LENGTHS, vsb=THIN_VSB),
         Device("pfet_01v8", "p", 0.15, 0.42, "vdd", THIN_LENGTHS, vsb=THIN_VSB),
         Device("nfet_01v8_lvt", "n", 0.15, 0.42, "vdd", THIN_LENGTHS, vsb=THIN_VSB),
-        Device("nfet_g5v0d10v5", "n", 0.5, 0.42, "vddh", THICK_LENGTHS, vgs_step=0.05, vds_step=0.15),
-        Device("pfet_g5v0d10v5", "p", 0.5, 0.42, "vddh", THICK_LENGTHS, vgs_step=0.05, vds_step=0.15),
+        Device("nfet_g5v0d10v5", "n", 0.5, 0.42, "vddh", THICK_LENGTHS, **THICK_STEPS),
+        Device("pfet_g5v0d10v5", "p", 0.5, 0.42, "vddh", THICK_LENGTHS, **THICK_STEPS),
     )
 }
 
@@ -113,6 +125,7 @@ class Kit:
         self.name = name
         self.library = Path(root) / name / LIBRARY
         self._digests = {}
+        self._bins = {}
         if not self.library.is_file():
             raise BadosError(f"model library {self.library} is missing")
 
@@ -160,3 +173,28 @@ class Kit:
                 digest.update(path.read_bytes())
             self._digests[section] = digest.hexdigest()
         return self._digests[section]
+
+    def length_bins(self, device, section):
+        """Edges in um of the L bins of the device's models in section, from their lmin and lmax."""
+        key = (device.name, section)
+        if key in self._bins:
+            return self._bins[key]
+        pattern = re.compile(
+            rf"^\.subckt\s+{re.escape(device.model)}\s(.*?)^\.ends",
+            flags=re.MULTILINE | re.DOTALL | re.IGNORECASE,
+        )
+        for path in self.model_files(section):
+            match = pattern.search(path.read_text(errors="replace"))
+            if match:
+                break
+        else:
+            raise BadosError(f"model library {self.library}, section {section}, has no subcircuit {device.model}")
+        values = re.findall(r"\bl(?:min|max)\s*=\s*([0-9.eE+-]+)", match.group(1), flags=re.IGNORECASE)
+        try:
+            edges = sorted({round(float(value) * 1e6, 6) for value in values})
+        except ValueError:
+            raise BadosError(f"{path}: an lmin or lmax of {device.model} is not a number") from None
+        if len(edges) < 2 or not all(math.isfinite(edge) and edge > 0 for edge in edges):
+            raise BadosError(f"{path}: {device.model} has no L bins (lmin, lmax)")
+        self._bins[key] = tuple(edges)
+        return self._bins[key]

@@ -3,6 +3,9 @@
 import re
 import shutil
 import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +24,9 @@ set num_threads=1
 MAX_OUTPUT_LINES = 2_000_000
 
 PROGRESS_MARK = "bados:"
+
+# One line per call, written whole, so that parallel workers never share a line
+PRINT_LOCK = threading.Lock()
 
 ERROR_PATTERN = re.compile(
     r"\berror\b|\bfatal\b|aborted|iteration limit|timestep too small|singular matrix"
@@ -42,14 +48,18 @@ def error_lines(lines):
 
 
 def say(label, message):
-    print(f"[{label}] {message}", flush=True)
+    line = f"[{label}] {message}\n"
+    with PRINT_LOCK:
+        sys.stdout.write(line)
+        sys.stdout.flush()
 
 
-def run_deck(deck, run_dir, label, max_lines=MAX_OUTPUT_LINES):
+def run_deck(deck, run_dir, label, max_lines=MAX_OUTPUT_LINES, start=None):
     """Write deck.spice into run_dir, run ngspice on it and return its output lines.
 
-    Lines of the deck that echo PROGRESS_MARK are printed as they come.
-    Any error line in the output is a BadosError.
+    Lines of the deck that echo PROGRESS_MARK are printed as they come, with
+    the seconds since start (a time.monotonic value, by default the start of
+    ngspice). Any error line in the output is a BadosError.
     """
     program = ngspice_program()
     run_dir = Path(run_dir)
@@ -59,7 +69,8 @@ def run_deck(deck, run_dir, label, max_lines=MAX_OUTPUT_LINES):
     log_path = run_dir / "ngspice.log"
 
     # run with the deck's folder as working directory so that .spiceinit is read
-    say(label, f"ngspice started in {run_dir}")
+    start = time.monotonic() if start is None else start
+    say(label, f"ngspice started in {run_dir} ({time.monotonic() - start:.1f} s)")
     lines = []
     with subprocess.Popen(
         [program, "-b", "deck.spice"],
@@ -77,11 +88,12 @@ def run_deck(deck, run_dir, label, max_lines=MAX_OUTPUT_LINES):
             lines.append(line)
             log.write(line + "\n")
             if line.startswith(PROGRESS_MARK):
-                say(label, line[len(PROGRESS_MARK):].strip())
+                say(label, f"{line[len(PROGRESS_MARK):].strip()} ({time.monotonic() - start:.1f} s)")
             if len(lines) > max_lines:
                 process.kill()
                 raise BadosError(f"{label}: ngspice printed more than {max_lines} lines; stopped (log {log_path})")
         status = process.wait()
+    say(label, f"ngspice finished ({time.monotonic() - start:.1f} s)")
 
     errors = error_lines(lines)
     if errors:

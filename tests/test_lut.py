@@ -2,17 +2,24 @@
 
 import argparse
 import math
+import re
+import threading
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bados import kit as kits
 from bados import lut, spice
+from bados.cli import main as bados_main
 from bados.errors import BadosError
 
-# Synthetic table axes
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Synthetic table axes, two L bins with their edge at 0.5 um
 WIDTHS = np.array([1.0, 2.0, 4.0])
-LENGTHS = np.array([0.15, 0.5, 1.0, 2.0])
+LENGTHS = np.array([0.15, 0.3, 0.5, 1.0, 2.0])
+LENGTH_BINS = np.array([0.15, 0.5, 2.0])
 VSB = np.array([0.0, 0.3])
 VDS = np.array([0.0, 0.45, 0.9])
 VGS = np.round(np.arange(9) * 0.1, 9)
@@ -22,26 +29,36 @@ def synthetic_id(width, length, vsb, vds, vgs):
     return 1e-6 * np.exp(5 * vgs + 0.2 * vds - 0.5 * vsb) / length * width**0.1
 
 
-def write_synthetic(path, drop=None):
-    """A table whose id is exponential in every voltage, so that its interpolation is exact."""
+def synthetic_vth(length):
+    """A threshold with a kink at the bin edge, a power of L on either side"""
+    return 0.5 * np.maximum(length / 0.5, 0.5 / length) ** 0.1
+
+
+def write_synthetic(path, drop=None, zero_drain=False):
+    """A table whose quantities are exponential in every voltage, so that their interpolation is exact."""
     width, length, vsb, vds, vgs = np.meshgrid(WIDTHS, LENGTHS, VSB, VDS, VGS, indexing="ij")
     current = synthetic_id(width, length, vsb, vds, vgs)
+    gm = current * 10 * np.exp(-vgs)
+    if zero_drain:
+        current = np.where(vds == 0, 0.0, current)
+        gm = np.where(vds == 0, 0.0, gm)
     ones = np.ones_like(current)
     contents = {
         "finger_width": WIDTHS,
         "length": LENGTHS,
+        "length_bins": LENGTH_BINS,
         "vsb": VSB,
         "vds": VDS,
         "vgs": VGS,
-        "id": current,
-        "gm": current * 10 * np.exp(-vgs),
-        "gds": current * 0.05,
-        "gmbs": current * (1 + 8 * np.exp(-(((vgs - 0.4) / 0.1) ** 2))),
-        "cgg": 1e-15 * ones,
-        "cgs": -(1 + vgs) * 1e-15,
-        "cgd": (vgs - 0.3) * 1e-15,
-        "cdd": 0.5e-15 * ones,
-        "vth": 0.5 * ones,
+        "id_w": current,
+        "gm_w": gm,
+        "gds_w": current * 0.05,
+        "gmbs_w": current * (1 + 8 * np.exp(-(((vgs - 0.43) / 0.1) ** 2))),
+        "cgg_w": 1e-15 * ones,
+        "cgs_w": -(1 + vgs) * 1e-15,
+        "cgd_w": (vgs - 0.3) * 1e-15,
+        "cdd_w": 0.5e-15 * ones,
+        "vth": synthetic_vth(length),
         "vdsat": 0.1 * ones,
         "temp": np.array(27.0),
         "supply": np.array(0.8),
@@ -65,28 +82,36 @@ def table(tmp_path_factory):
     return lut.LookupTable(path)
 
 
+# Interpolation
+
 def test_grid_point(table):
-    print("grid point of id")
-    value = table.lookup("id", L=0.5, VGS=0.3, VDS=0.45, VSB=0.3, finger_width=2.0)
+    print("grid point of id_w")
+    value = table.lookup("id_w", L=0.5, VGS=0.3, VDS=0.45, VSB=0.3, finger_width=2.0)
     expected = 1e-6 * math.exp(1.5 + 0.09 - 0.15) / 0.5 * 2**0.1
     assert value == pytest.approx(expected, rel=1e-12)
 
 
 def test_between_grid_points(table):
-    print("id between grid points on every axis")
-    value = table.lookup("id_w", L=0.7, VGS=0.35, VDS=0.6, VSB=0.1, finger_width=1.5)
-    expected = 1e-6 * math.exp(1.75 + 0.12 - 0.05) / 0.7 * 1.5**0.1
+    print("id_w between grid points on L, VSB, VDS and VGS")
+    value = table.lookup("id_w", L=0.7, VGS=0.35, VDS=0.6, VSB=0.1, finger_width=4.0)
+    expected = 1e-6 * math.exp(1.75 + 0.12 - 0.05) / 0.7 * 4**0.1
     assert value == pytest.approx(expected, rel=1e-9)
+
+
+def test_no_interpolation_across_a_bin_edge(table):
+    print("vth has a kink at the 0.5 um bin edge; each side is exact")
+    for length in (0.2, 0.4, 0.45, 0.55, 0.7, 1.5):
+        value = table.lookup("vth", L=length, VGS=0.3, VDS=0.45, finger_width=1.0)
+        print(f"  L = {length}: {value:.6f} V, expected {synthetic_vth(length):.6f} V")
+        assert value == pytest.approx(synthetic_vth(length), rel=1e-9)
 
 
 def test_linear_where_not_positive(table):
     print("negative and sign-changing quantities")
-    assert table.lookup("cgs", L=0.5, VGS=0.35, VDS=0.45, finger_width=2.0) == pytest.approx(-1.35e-15, rel=1e-9)
-    assert table.lookup("cgd", L=0.5, VGS=0.25, VDS=0.45, finger_width=2.0) == pytest.approx(-0.05e-15, rel=1e-9)
-    # both neighbours positive: geometric mean of 0.2 and 0.3 fF
-    assert table.lookup("cgd", L=0.5, VGS=0.55, VDS=0.45, finger_width=2.0) == pytest.approx(
-        math.sqrt(0.06) * 1e-15, rel=1e-9
-    )
+    assert table.lookup("cgs_w", L=0.5, VGS=0.35, VDS=0.45, finger_width=2.0) == pytest.approx(-1.35e-15, rel=1e-9)
+    assert table.lookup("cgd_w", L=0.5, VGS=0.25, VDS=0.45, finger_width=2.0) == pytest.approx(-0.05e-15, rel=1e-9)
+    # four positive nodes: a cubic of the logarithm, close to the straight line
+    assert table.lookup("cgd_w", L=0.5, VGS=0.65, VDS=0.45, finger_width=2.0) == pytest.approx(0.35e-15, rel=1e-3)
 
 
 def test_ratios(table):
@@ -104,11 +129,29 @@ def test_ratios(table):
 
 
 def test_array_request(table):
-    print("VGS as an array")
-    values = table.lookup("id", L=0.5, VGS=np.array([0.1, 0.2, 0.3]), VDS=0.0, finger_width=1.0)
+    print("VGS and VSB as arrays")
+    values = table.lookup("id_w", L=0.5, VGS=np.array([0.1, 0.2, 0.3]), VDS=0.0, finger_width=1.0)
     assert values.shape == (3,)
     assert values == pytest.approx(synthetic_id(1.0, 0.5, 0.0, 0.0, np.array([0.1, 0.2, 0.3])), rel=1e-12)
+    vsb = np.linspace(0.0, 0.3, 7)
+    values = table.lookup("id_w", L=1, VGS=np.full(7, 0.45), VDS=0.9, VSB=vsb, finger_width=2)
+    assert values == pytest.approx(synthetic_id(2.0, 1.0, vsb, 0.9, 0.45), rel=1e-9)
 
+
+def test_per_width_names(table):
+    print("every stored quantity by its per-width or per-device name")
+    for quantity in lut.QUANTITIES:
+        assert np.isfinite(table.lookup(quantity, L=0.5, VGS=0.3, VDS=0.45, finger_width=2.0))
+
+
+@pytest.mark.parametrize("quantity", lut.BASES)
+def test_bare_name_refused(table, quantity):
+    print(f"{quantity} without _w")
+    with pytest.raises(BadosError, match=f"use {quantity}_w"):
+        table.lookup(quantity, L=0.5, VGS=0.3, VDS=0.45, finger_width=2.0)
+
+
+# Inverse
 
 def test_inverse_gm_id(table):
     print("VGS and id_w at gm/ID = 8")
@@ -130,12 +173,24 @@ def test_inverse_not_monotonic(table):
         table.vgs_for("gmbs_id", 5.0, L=0.5, VDS=0.45, finger_width=2.0)
 
 
+def test_inverse_two_crossings_between_nodes(table):
+    print("gmbs/id peaks between the nodes at 0.4 and 0.5 V")
+    fine = np.linspace(0.4, 0.5, 101)
+    curve = table.lookup("gmbs_id", L=0.5, VGS=fine, VDS=0.45, finger_width=2.0)
+    target = 0.5 * (curve.max() + max(curve[0], curve[-1]))
+    print(f"  nodes {curve[0]:.3f} and {curve[-1]:.3f}, peak {curve.max():.3f}, target {target:.3f}")
+    with pytest.raises(BadosError, match=r"not monotonic .* at VGS = 0\.4\d*, 0\.4\d* V"):
+        table.vgs_for("gmbs_id", target, L=0.5, VDS=0.45, finger_width=2.0)
+
+
 def test_inverse_out_of_reach(table):
     print("gm/ID of 20 and of 4 lie outside 10 exp(-VGS) over 0 to 0.8 V")
     for target in (20.0, 4.0):
         with pytest.raises(BadosError, match="not reached"):
             table.lookup("id_w", gm_id=target, L=0.5, VDS=0.45, finger_width=2.0)
 
+
+# Requests refused
 
 @pytest.mark.parametrize(
     "request_args",
@@ -157,67 +212,177 @@ def test_outside_swept_range(table, request_args):
     args = {"L": 0.5, "VGS": 0.3, "VDS": 0.45, "VSB": 0.0, "finger_width": 2.0}
     args.update(request_args)
     with pytest.raises(BadosError, match="outside the swept range"):
-        table.lookup("id", **args)
+        table.lookup("id_w", **args)
 
 
 def test_range_edges_are_inside(table):
     print("the last grid point of each axis")
-    value = table.lookup("id", L=2.0, VGS=0.8, VDS=0.9, VSB=0.3, finger_width=4.0)
+    value = table.lookup("id_w", L=2.0, VGS=0.8, VDS=0.9, VSB=0.3, finger_width=4.0)
     assert value == pytest.approx(synthetic_id(4.0, 2.0, 0.3, 0.9, 0.8), rel=1e-12)
+
+
+def test_finger_width_between_swept_widths(table):
+    print("finger width 1.5 um lies between two swept widths")
+    with pytest.raises(BadosError, match="not a swept finger width.*1, 2, 4"):
+        table.lookup("id_w", L=0.5, VGS=0.3, VDS=0.45, finger_width=1.5)
+
+
+@pytest.mark.parametrize(
+    "name, args",
+    [
+        ("L", {"L": "0.5"}),
+        ("L", {"L": None}),
+        ("VGS", {"VGS": "0.3"}),
+        ("VDS", {"VDS": True}),
+        ("VSB", {"VSB": None}),
+        ("VSB", {"VSB": [0.0, 0.1]}),
+        ("finger_width", {"finger_width": "2"}),
+        ("gm_id", {"VGS": None, "gm_id": "8"}),
+        ("VGS", {"VGS": np.array(["0.3"])}),
+        ("VDS", {"VDS": np.array([True])}),
+    ],
+)
+def test_numbers_only(table, name, args):
+    print(f"lookup with {args}")
+    request = {"L": 0.5, "VGS": 0.3, "VDS": 0.45, "VSB": 0.0, "finger_width": 2.0}
+    request.update(args)
+    with pytest.raises(BadosError, match=f"^{name} must be a number"):
+        table.lookup("id_w", **request)
+
+
+@pytest.mark.parametrize(
+    "name, args",
+    [
+        ("value", {"value": "8"}),
+        ("value", {"value": None}),
+        ("L", {"L": False}),
+        ("VDS", {"VDS": "0.45"}),
+        ("VSB", {"VSB": None}),
+        ("finger_width", {"finger_width": "2"}),
+    ],
+)
+def test_numbers_only_in_vgs_for(table, name, args):
+    print(f"vgs_for with {args}")
+    request = {"value": 8.0, "L": 0.5, "VDS": 0.45, "VSB": 0.0, "finger_width": 2.0}
+    request.update(args)
+    with pytest.raises(BadosError, match=f"^{name} must be a number"):
+        table.vgs_for("gm_id", **request)
+
+
+@pytest.mark.parametrize("name, args", [("L", {"L": "0.5"}), ("VDS", {"VDS": None}), ("VSB", {"VSB": True})])
+def test_numbers_only_in_curve(table, name, args):
+    print(f"curve with {args}")
+    request = {"L": 0.5, "VDS": 0.45, "VSB": 0.0, "finger_width": 2.0}
+    request.update(args)
+    with pytest.raises(BadosError, match=f"^{name} must be a number"):
+        table.curve("gm_id", **request)
+
+
+def test_quantity_not_a_name(table):
+    print("quantity given as a number")
+    with pytest.raises(BadosError, match="quantity must be a name"):
+        table.lookup(3, L=0.5, VGS=0.3, VDS=0.45, finger_width=2.0)
 
 
 def test_request_errors(table):
     print("missing finger width, unknown quantity, both VGS and gm_id")
     with pytest.raises(BadosError, match="finger_width"):
-        table.lookup("id", L=0.5, VGS=0.3, VDS=0.45)
+        table.lookup("id_w", L=0.5, VGS=0.3, VDS=0.45)
     with pytest.raises(BadosError, match="unknown quantity"):
         table.lookup("gm_foo", L=0.5, VGS=0.3, VDS=0.45, finger_width=2.0)
     with pytest.raises(BadosError, match="exactly one"):
-        table.lookup("id", L=0.5, VGS=0.3, gm_id=8, VDS=0.45, finger_width=2.0)
+        table.lookup("id_w", L=0.5, VGS=0.3, gm_id=8, VDS=0.45, finger_width=2.0)
 
+
+def test_undefined_ratio_names_its_range(tmp_path):
+    print("gm_id where the current is zero, at VDS = 0")
+    table = lut.LookupTable(write_synthetic(tmp_path / "nfet_01v8_tt.npz", zero_drain=True))
+    message = r"gm_id is undefined at VDS = 0, where id_w is zero; defined for VDS above 0 up to 0.9 V"
+    with pytest.raises(BadosError, match=message):
+        table.lookup("gm_id", L=0.5, VGS=0.3, VDS=0.0, finger_width=2.0)
+    with pytest.raises(BadosError, match=message):
+        table.vgs_for("gm_id", 8.0, L=0.5, VDS=0.0, finger_width=2.0)
+    print("  and defined just above VDS = 0")
+    assert table.lookup("gm_id", L=0.5, VGS=0.3, VDS=0.05, finger_width=2.0) > 0
+
+
+# Table files
 
 def test_missing_table(tmp_path):
     print("missing table")
-    with pytest.raises(BadosError, match="missing"):
+    with pytest.raises(BadosError, match="missing; run bados lut"):
         lut.LookupTable(tmp_path / "nfet_01v8_tt.npz")
 
 
 def test_truncated_table(tmp_path):
-    print("truncated and garbled tables")
+    print("a table cut to half its size, and a garbled one")
     path = write_synthetic(tmp_path / "whole.npz")
     data = path.read_bytes()
     cut = tmp_path / "cut.npz"
     cut.write_bytes(data[: len(data) // 2])
-    with pytest.raises(BadosError, match="unreadable or truncated"):
+    with pytest.raises(BadosError, match=f"{cut}.*truncated.*run bados lut"):
         lut.LookupTable(cut)
     garbled = tmp_path / "garbled.npz"
     garbled.write_text("not a table\n")
-    with pytest.raises(BadosError, match="unreadable or truncated"):
+    with pytest.raises(BadosError, match=f"{garbled}.*truncated.*run bados lut"):
         lut.LookupTable(garbled)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["cut.npz", "garbled.npz", "whole.npz"]
 
 
 def test_table_without_quantity(tmp_path):
-    print("table that lacks gds")
-    path = write_synthetic(tmp_path / "partial.npz", drop="gds")
-    with pytest.raises(BadosError, match="lacks gds"):
+    print("table that lacks gds_w, and one of the first format")
+    path = write_synthetic(tmp_path / "partial.npz", drop="gds_w")
+    with pytest.raises(BadosError, match="lacks gds_w; run bados lut"):
+        lut.LookupTable(path)
+    path = write_synthetic(tmp_path / "old.npz")
+    contents = dict(np.load(path))
+    contents["format"] = np.array("1")
+    np.savez_compressed(path, **contents)
+    with pytest.raises(BadosError, match="format 1, expected 2"):
         lut.LookupTable(path)
 
 
-def test_unknown_device_and_kit(tmp_path):
-    print("unknown device, corner and kit write nothing")
+# Bad names, refused before anything is written
+
+def test_unknown_kit(tmp_path):
+    print("kit nokit")
     out = tmp_path / "out"
-    with pytest.raises(BadosError, match="unknown device"):
-        lut.build_tables(["nfet_bogus"], ["tt"], out, jobs=1)
-    with pytest.raises(BadosError, match="unknown kit"):
+    with pytest.raises(BadosError, match="unknown kit 'nokit'"):
         lut.build_tables(["nfet_01v8"], ["tt"], out, jobs=1, kit_name="nokit")
-    with pytest.raises(BadosError, match="unknown corner"):
-        lut.build_tables(["nfet_01v8"], ["hot"], out, jobs=1)
-    with pytest.raises(BadosError, match="unknown device"):
-        lut.load_table("nfet_bogus", "tt", tmp_path)
-    with pytest.raises(BadosError, match="unknown kit"):
+    with pytest.raises(BadosError, match="unknown kit 'nokit'"):
         lut.load_table("nfet_01v8", "tt", tmp_path, kit_name="nokit")
     assert not out.exists()
 
+
+def test_unknown_device(tmp_path):
+    print("device nfet_bogus")
+    out = tmp_path / "out"
+    with pytest.raises(BadosError, match="unknown device 'nfet_bogus'"):
+        lut.build_tables(["nfet_01v8", "nfet_bogus"], ["tt"], out, jobs=1)
+    with pytest.raises(BadosError, match="unknown device 'nfet_bogus'"):
+        lut.load_table("nfet_bogus", "tt", tmp_path)
+    assert not out.exists()
+
+
+def test_unknown_corner(tmp_path):
+    print("corner hot")
+    out = tmp_path / "out"
+    with pytest.raises(BadosError, match="unknown corner 'hot'"):
+        lut.build_tables(["nfet_01v8"], ["tt", "hot"], out, jobs=1)
+    with pytest.raises(BadosError, match="unknown corner 'hot'"):
+        lut.load_table("nfet_01v8", "hot", tmp_path)
+    assert not out.exists()
+
+
+def test_bad_job_count(tmp_path):
+    print("no workers")
+    out = tmp_path / "out"
+    with pytest.raises(BadosError, match="--jobs"):
+        lut.build_tables(["nfet_01v8"], ["tt"], out, jobs=0)
+    assert not out.exists()
+
+
+# Kit, corners and sweep
 
 def test_kit_paths(tmp_path, monkeypatch):
     print("PDK_ROOT unset, and a PDK_ROOT without the library")
@@ -229,47 +394,131 @@ def test_kit_paths(tmp_path, monkeypatch):
         kits.Kit()
 
 
-def test_corner_file(tmp_path):
-    print("corners of the limits file, and a garbled one")
+def test_corner_file():
+    print("corners of the limits file, and two broken ones")
     corners = kits.load_corners()
     assert corners["tt"].process == "tt" and corners["tt"].temp == 27
     assert corners["ss_hot"].supply(kits.device("pfet_g5v0d10v5")) == pytest.approx(2.97)
-    garbled = tmp_path / "limits.toml"
-    garbled.write_text("[[corner]]\nname = 'tt'\n")
     with pytest.raises(BadosError, match="lacks"):
-        kits.load_corners(garbled)
-    garbled.write_text("[[corner\n")
+        kits.load_corners(CASES / "lut_limits_no_fields.toml")
     with pytest.raises(BadosError, match="not valid TOML"):
-        kits.load_corners(garbled)
+        kits.load_corners(CASES / "lut_limits_garbled.toml")
+
+
+def test_length_bins():
+    print("L bins of the kit's models, and a sweep that lacks an edge")
+    kit = kits.Kit()
+    thin = kit.length_bins(kits.device("nfet_01v8"), "tt")
+    assert thin == (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 20.2)
+    assert kit.length_bins(kits.device("pfet_01v8"), "ss") == thin
+    assert kit.length_bins(kits.device("nfet_g5v0d10v5"), "tt")[:3] == (0.5, 0.6, 0.8)
+    for device in kits.DEVICES.values():
+        sweep = lut.make_sweep(device, kits.corner("tt"), kit=kit)
+        print(f"  {device.name}: {len(sweep.lengths)} lengths, bins {sweep.length_bins}")
+        assert set(sweep.length_bins) <= set(sweep.lengths)
+    short = kits.Device("nfet_01v8", "n", 0.15, 0.36, "vdd", (0.15, 0.5, 1.0))
+    with pytest.raises(BadosError, match="lack the model bin edges 0.18, 0.25 um"):
+        lut.make_sweep(short, kits.corner("tt"), kit=kit)
+    long = kits.Device("nfet_01v8", "n", 0.15, 0.36, "vdd", (0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8, 20.2, 25.0))
+    with pytest.raises(BadosError, match="reach past the model bins"):
+        lut.make_sweep(long, kits.corner("tt"), kit=kit)
 
 
 def test_sweep_axes():
     print("sweep axes of the catalogue")
-    sweep = lut.make_sweep(kits.device("nfet_01v8"), kits.corner("tt"))
-    assert sweep.vgs[0] == 0 and sweep.vgs[-1] == pytest.approx(1.8) and len(sweep.vgs) == 73
-    assert sweep.vds[-1] == pytest.approx(1.8) and len(sweep.vds) == 19
-    assert sweep.lengths[0] == 0.15 and sweep.lengths[-1] == 10.0
-    sweep = lut.make_sweep(kits.device("nfet_01v8"), kits.corner("ff_cold"))
-    assert sweep.vgs[-1] == pytest.approx(2.0)
+    device = kits.device("nfet_01v8")
+    sweep = lut.make_sweep(device, kits.corner("tt"))
+    assert sweep.vgs[0] == 0 and sweep.vgs[-1] == pytest.approx(1.8) and len(sweep.vgs) == 37
+    assert list(sweep.vds[:10]) == pytest.approx([0, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.3])
+    assert sweep.vds[-1] == pytest.approx(1.8) and len(sweep.vds) == 25
+    assert sweep.lengths[0] == 0.15 and sweep.lengths[-1] == 10.0 and len(sweep.lengths) == 26
+    assert sweep.vsb == (0.0, 0.3, 0.6, 0.9, 1.2)
+    print("  the sizer's lengths and biases lie inside")
+    for length in (0.15, 0.5, 1, 5, 6, 8):
+        assert sweep.lengths[0] <= length <= sweep.lengths[-1]
+    assert set(device.finger_widths) >= {1.0, 2.0, 4.0, 8.0}
+    hot = lut.make_sweep(device, kits.corner("ss_hot"))
+    assert hot.vgs[-1] == pytest.approx(1.65) and hot.vds[-1] == pytest.approx(1.7)
+    cold = lut.make_sweep(device, kits.corner("ff_cold"))
+    assert cold.vgs[-1] == pytest.approx(2.0)
 
 
 def test_table_key(tmp_path, monkeypatch):
-    print("the key follows the sweep, the code version and the model section")
+    print("the key follows sweep, corner, models and the sweep's source")
     kit = kits.Kit()
     device, corner = kits.device("nfet_01v8"), kits.corner("tt")
-    full = lut.table_key(kit, device, corner, lut.make_sweep(device, corner))
-    reduced = lut.table_key(kit, device, corner, lut.make_sweep(device, corner, reduced=True))
-    assert full != reduced
+    sweep = lut.make_sweep(device, corner)
+    full = lut.table_key(kit, device, corner, sweep)
     assert full == lut.table_key(kit, device, corner, lut.make_sweep(device, corner))
+    assert lut.table_key(kit, device, corner, lut.make_sweep(device, corner, reduced=True)) != full
+
+    print("  process, temperature and supply")
     slow = kits.corner("ss_hot")
     assert lut.table_key(kit, device, slow, lut.make_sweep(device, slow)) != full
-    monkeypatch.setattr(lut, "SWEEP_VERSION", lut.SWEEP_VERSION + "-next")
-    assert lut.table_key(kit, device, corner, lut.make_sweep(device, corner)) != full
+    for changed in (
+        kits.Corner("tt", "tt", 28.0, dict(corner.supplies)),
+        kits.Corner("tt", "tt", corner.temp, dict(corner.supplies, vdd=1.79)),
+        kits.Corner("tt", "sf", corner.temp, dict(corner.supplies)),
+    ):
+        assert lut.table_key(kit, device, changed, sweep) != full
+
+    print("  the model files")
+    monkeypatch.setattr(kit, "model_digest", lambda section: "other models")
+    assert lut.table_key(kit, device, corner, sweep) != full
+    monkeypatch.undo()
+
+    print("  the source of lut.py, spice.py and kit.py")
+    changed = []
+    for source in lut.SOURCES:
+        copy = tmp_path / source.name
+        copy.write_bytes(source.read_bytes() + b"\n")
+        changed.append(copy)
+    for index in range(len(lut.SOURCES)):
+        sources = list(lut.SOURCES)
+        sources[index] = changed[index]
+        monkeypatch.setattr(lut, "SOURCES", tuple(sources))
+        assert lut.table_key(kit, device, corner, sweep) != full
+    monkeypatch.setattr(lut, "SOURCES", tuple(lut.SOURCES))
+
+
+def test_shortened_values():
+    print("stored values keep their sign and lie within 2^-15 of the swept ones")
+    values = np.random.default_rng(1).normal(size=10000).astype(np.float32) * np.float32(1e-6)
+    values[:3] = (0.0, 1.0, -0.6)
+    shortened = lut.shorten(values)
+    assert shortened.dtype == np.float32 and shortened[0] == 0.0 and shortened[1] == 1.0
+    assert np.all(np.sign(shortened) == np.sign(values))
+    exact, kept = values[1:].astype(float), shortened[1:].astype(float)
+    assert np.max(np.abs(kept / exact - 1)) <= 2.0 ** -(lut.KEPT_BITS + 1)
+
+
+def test_stored_key_of_broken_files(tmp_path):
+    print("no key from a cut or a missing table")
     cut = tmp_path / "cut.npz"
     cut.write_bytes(write_synthetic(tmp_path / "whole.npz").read_bytes()[:100])
     assert lut.stored_key(cut) is None
     assert lut.stored_key(tmp_path / "none.npz") is None
 
+
+def test_progress_lines_are_whole(capsys):
+    print("four threads say 300 lines each")
+
+    def talk(worker):
+        for step in range(300):
+            spice.say(f"lut worker{worker}", f"step {step} of 300 ({0.1 * step:.1f} s)")
+
+    threads = [threading.Thread(target=talk, args=(worker,)) for worker in range(4)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    lines = capsys.readouterr().out.splitlines()[1:]
+    assert len(lines) == 1200
+    pattern = r"^\[lut worker\d\] step \d+ of 300 \(\d+\.\d s\)$"
+    assert all(re.match(pattern, line) for line in lines)
+
+
+# ngspice runs
 
 def test_raw_reader(tmp_path):
     print("truncated and missing raw files")
@@ -304,84 +553,158 @@ def test_missing_ngspice(tmp_path, monkeypatch):
         spice.ngspice_program()
 
 
-# Tables swept by ngspice
-
-POINT = {"finger_width": 2.0, "L": 0.5, "VGS": 1.2, "VDS": 0.9, "VSB": 0.3}
-
-
-def direct_operating_point(run_dir):
-    """Both devices at POINT in their own deck, as a second simulation."""
-    kit = kits.Kit()
-    lines = ["* direct operating point", f'.lib "{kit.library}" tt', ".temp 27"]
-    for name, sign in (("nfet_01v8", 1), ("pfet_01v8", -1)):
-        tag = name[0]
-        lines += [
-            f"vg{tag} g{tag} 0 {sign * POINT['VGS']}",
-            f"vd{tag} d{tag} 0 {sign * POINT['VDS']}",
-            f"vb{tag} b{tag} 0 {-sign * POINT['VSB']}",
-            f"x{tag} d{tag} g{tag} 0 b{tag} sky130_fd_pr__{name} w={POINT['finger_width']} l={POINT['L']} nf=1",
-        ]
-    lines += [".control", "op"]
-    for name in ("nfet_01v8", "pfet_01v8"):
-        device = f"@m.x{name[0]}.msky130_fd_pr__{name}"
-        for parameter in ("id", "gm", "gds", "vth", "cgg", "cgso", "cgdo"):
-            lines.append(f"echo {name} {parameter} $&{device}[{parameter}]")
-    lines += [".endc", ".end", ""]
-    output = spice.run_deck("\n".join(lines), run_dir, "direct")
-    values = {}
-    for line in output:
-        fields = line.split()
-        if len(fields) == 3 and fields[0] in ("nfet_01v8", "pfet_01v8"):
-            values[(fields[0], fields[1])] = float(fields[2])
-    return values
-
+# Reduced tables swept here
 
 @pytest.fixture(scope="module")
-def swept(tmp_path_factory):
+def reduced(tmp_path_factory):
     out = tmp_path_factory.mktemp("lut")
+    print("reduced nfet_01v8 and pfet_01v8 tables at tt")
     lut.build_tables(["nfet_01v8", "pfet_01v8"], ["tt"], out, jobs=2, reduced=True)
-    return out, direct_operating_point(out / "direct")
+    return out
 
 
-def test_table_against_operating_point(swept):
-    out, direct = swept
-    width = POINT["finger_width"]
+def test_reduced_tables(reduced):
     for name in ("nfet_01v8", "pfet_01v8"):
-        print(f"{name} table point against a direct operating point")
-        table = lut.load_table(name, "tt", out)
-        args = {key: value for key, value in POINT.items()}
-        expected = {
-            "id": abs(direct[(name, "id")]) / width,
-            "gm": direct[(name, "gm")] / width,
-            "gds": direct[(name, "gds")] / width,
-            "vth": abs(direct[(name, "vth")]),
-            "cgg": (direct[(name, "cgg")] + direct[(name, "cgso")] + direct[(name, "cgdo")]) / width,
-        }
-        for quantity, value in expected.items():
-            got = table.lookup(quantity, **args)
-            print(f"  {quantity}: table {got:.5g}, direct {value:.5g}")
-            assert got == pytest.approx(value, rel=0.01)
-        assert table.lookup("id", **args) > 1e-6
+        print(f"{name}: axes and a strong-inversion current")
+        table = lut.load_table(name, "tt", reduced)
+        assert list(table.axes["length"]) == [0.15, 0.18, 0.25, 0.5, 1.0]
+        assert list(table.axes["vds"][:3]) == pytest.approx([0.0, 0.05, 0.1])
+        assert table.lookup("id_w", 0.5, VGS=1.2, VDS=0.9, finger_width=2.0) > 1e-6
 
 
-def test_up_to_date_tables_are_kept(swept, capsys):
-    out, _ = swept
+def test_up_to_date_tables_are_kept(reduced, capsys):
     print("second run skips both tables")
-    before = {path.name: path.stat().st_mtime_ns for path in out.glob("*.npz")}
-    results = lut.build_tables(["nfet_01v8", "pfet_01v8"], ["tt"], out, jobs=2, reduced=True)
+    before = {path.name: path.stat().st_mtime_ns for path in reduced.glob("*.npz")}
+    results = lut.build_tables(["nfet_01v8", "pfet_01v8"], ["tt"], reduced, jobs=2, reduced=True)
     assert results == {"nfet_01v8_tt": None, "pfet_01v8_tt": None}
-    assert before == {path.name: path.stat().st_mtime_ns for path in out.glob("*.npz")}
+    assert before == {path.name: path.stat().st_mtime_ns for path in reduced.glob("*.npz")}
     assert "up to date" in capsys.readouterr().out
 
 
-def test_command_line(swept, tmp_path):
-    out, _ = swept
+def test_truncated_table_is_swept_again(reduced, capsys):
+    path = lut.table_path(reduced, "nfet_01v8", "tt")
+    print(f"cut {path.name} to half its size")
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+    with pytest.raises(BadosError, match=f"{path}.*truncated.*run bados lut"):
+        lut.load_table("nfet_01v8", "tt", reduced)
+
+    print("bados lut sweeps it again and keeps the other table")
+    status = bados_main(["lut", "--reduced", "--jobs", "2", "--out", str(reduced)])
+    output = capsys.readouterr().out
+    assert status == 0
+    assert "[lut pfet_01v8 tt]" in output and "is up to date" in output
+    swept = [line for line in output.splitlines() if line.startswith("[lut nfet_01v8 tt]")]
+    print("\n".join(swept))
+    assert any("wrote" in line for line in swept)
+    assert all(re.search(r"\(\d+\.\d s\)$| in \d+\.\d s$", line) for line in swept)
+    assert lut.load_table("nfet_01v8", "tt", reduced).lookup("id_w", 0.5, VGS=1.2, VDS=0.9, finger_width=2.0) > 1e-6
+
+
+def test_command_line(reduced, tmp_path, capsys):
     print("bados lut options reach the sweep")
     parser = argparse.ArgumentParser()
     lut.add_parser(parser.add_subparsers())
-    args = parser.parse_args(["lut", "--reduced", "--jobs", "2", "--out", str(out)])
+    args = parser.parse_args(["lut", "--reduced", "--jobs", "2", "--out", str(reduced)])
     assert args.func(args) is None
     args = parser.parse_args(["lut", "--kit", "nokit", "--out", str(tmp_path / "none")])
     with pytest.raises(BadosError, match="unknown kit"):
         args.func(args)
+    assert bados_main(["lut", "--corners", "hot", "--out", str(tmp_path / "none")]) == 2
+    assert "unknown corner 'hot'" in capsys.readouterr().err
     assert not (tmp_path / "none").exists()
+
+
+# Full tables against a direct operating point
+
+# Every length and VGS lies halfway between two swept points: (finger width, L, VGS, VDS, VSB).
+# The pfet_01v8 gm/ID curve is flat or rises again near gm/ID 15 to 18 in moderate
+# inversion, where no VGS is unique, so its points keep away from there.
+BIASES = {
+    "nfet_01v8": [
+        (1.0, 0.1625, 0.675, 0.9, 0.0),
+        (8.0, 0.1975, 0.825, 1.2, 0.0),
+        (2.0, 0.33, 0.575, 0.6, 0.0),
+        (4.0, 0.65, 0.725, 0.3, 0.3),
+        (8.0, 1.4, 1.025, 0.9, 0.0),
+        (1.0, 3.5, 0.625, 0.9, 0.0),
+        (8.0, 7.0, 0.775, 0.5, 0.6),
+        (2.0, 4.5, 1.275, 1.5, 0.0),
+    ],
+    "pfet_01v8": [
+        (4.0, 0.1625, 1.125, 0.9, 0.0),
+        (8.0, 0.2175, 0.975, 1.2, 0.0),
+        (2.0, 0.385, 1.025, 0.6, 0.0),
+        (1.0, 2.5, 1.025, 0.9, 0.0),
+        (8.0, 0.775, 0.825, 0.3, 0.3),
+        (1.0, 1.4, 1.175, 0.9, 0.0),
+        (4.0, 3.5, 0.725, 0.9, 0.0),
+        (8.0, 7.0, 0.925, 0.5, 0.6),
+        (2.0, 4.5, 1.425, 1.5, 0.0),
+    ],
+}
+MAX_VGS_ERROR = 2e-3
+MAX_CURRENT_ERROR = 0.02
+
+
+def direct_deck(kit, name, biases):
+    """One instance of the kit's model per bias, each on its own nodes, for one operating point"""
+    device = kits.device(name)
+    sign = device.sign
+    lines = [f"* direct operating points of {name}", f'.lib "{kit.library}" tt', ".temp 27"]
+    for index, (width, length, vgs, vds, vsb) in enumerate(biases):
+        lines += [
+            f"vg{index} g{index} 0 {sign * vgs:.6g}",
+            f"vd{index} d{index} 0 {sign * vds:.6g}",
+            f"vb{index} b{index} 0 {-sign * vsb + 0.0:.6g}",
+            f"x{index} d{index} g{index} 0 b{index} {device.model} w={width:g} l={length:g} nf=1",
+        ]
+    lines += [".control", "op"]
+    for index in range(len(biases)):
+        for parameter in ("id", "gm"):
+            lines.append(f"echo point {index} {parameter} $&@m.x{index}.m{device.model}[{parameter}]")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def direct_points(kit, name, run_dir):
+    output = spice.run_deck(direct_deck(kit, name, BIASES[name]), run_dir, f"direct {name}")
+    values = {}
+    for line in output:
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "point":
+            values[(int(fields[1]), fields[2])] = float(fields[3])
+    expected = {(index, parameter) for index in range(len(BIASES[name])) for parameter in ("id", "gm")}
+    if set(values) != expected:
+        raise BadosError(f"direct run of {name} printed {len(values)} of {len(expected)} values")
+    return values
+
+
+@pytest.mark.parametrize("name", ["nfet_01v8", "pfet_01v8"])
+def test_interpolation_against_operating_point(tables, tmp_path, name):
+    table = lut.load_table(name, "tt", tables)
+    print(f"{name}: every bias between two swept lengths and two swept VGS")
+    for width, length, vgs, vds, vsb in BIASES[name]:
+        for axis, value in (("length", length), ("vgs", vgs)):
+            nodes = table.axes[axis]
+            k = np.searchsorted(nodes, value)
+            assert 0 < k < len(nodes) and value == pytest.approx((nodes[k - 1] + nodes[k]) / 2, abs=1e-9)
+
+    direct = direct_points(kits.Kit(), name, tmp_path / "direct")
+    worst_current, worst_vgs = 0.0, 0.0
+    for index, (width, length, vgs, vds, vsb) in enumerate(BIASES[name]):
+        current = abs(direct[(index, "id")]) / width
+        gm_id = direct[(index, "gm")] / abs(direct[(index, "id")])
+        looked_up = table.lookup("id_w", length, VGS=vgs, VDS=vds, VSB=vsb, finger_width=width)
+        found = table.vgs_for("gm_id", gm_id, length, vds, vsb, width)
+        current_error = looked_up / current - 1
+        vgs_error = found - vgs
+        print(
+            f"  W {width:g} L {length:g} VGS {vgs:g} VDS {vds:g} VSB {vsb:g}: id_w {current:.4g} A/um, "
+            f"table {100 * current_error:+.2f} %; gm/ID {gm_id:.2f}, table VGS {1e3 * vgs_error:+.2f} mV"
+        )
+        worst_current = max(worst_current, abs(current_error))
+        worst_vgs = max(worst_vgs, abs(vgs_error))
+    print(f"  worst: id_w {100 * worst_current:.2f} %, VGS at gm/ID {1e3 * worst_vgs:.2f} mV")
+    assert worst_current <= MAX_CURRENT_ERROR
+    assert worst_vgs <= MAX_VGS_ERROR

@@ -1,0 +1,4 @@
+# A limits file whose table header is not closed
+
+[[corner
+name = "tt"

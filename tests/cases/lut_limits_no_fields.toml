@@ -1,0 +1,4 @@
+# A corner without its process, supply and temperature
+
+[[corner]]
+name = "tt"
