@@ -22,7 +22,7 @@ MAX_SAMPLES = 1000
 MISMATCH_PARAMS = ("vth", "id", "gm")
 
 # Fitted grid: the sizer's candidates (W 1 to 500 um, L 0.5 to 10 um), which
-# hold the pump mirrors (80 and 320 um wide at L 6) and the OTA pair
+# hold the pump mirrors (80 um wide at L 6 and 240 um wide at L 5) and the OTA pair
 GRID_WIDTHS = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0, 256.0, 512.0)
 GRID_LENGTHS = (0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
 

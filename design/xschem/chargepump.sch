@@ -19,9 +19,9 @@ C {iopin.sym} 0 280 0 0 {name=p8 lab=outp sim_pinnumber=8}
 C {iopin.sym} 0 320 0 0 {name=p9 lab=outm sim_pinnumber=9}
 T {pmirror} 340 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPREF
-L=6
-W=32
-nf=4
+L=5
+W=24
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -34,9 +34,9 @@ C {lab_pin.sym} 420 -50 0 1 {name=l3 lab=vdd}
 N 420 0 530 0 {lab=vdd}
 C {lab_pin.sym} 530 0 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPCOPY
-L=6
-W=320
-nf=40
+L=5
+W=240
+nf=30
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -49,9 +49,9 @@ C {lab_pin.sym} 420 110 0 1 {name=l7 lab=vdd}
 N 420 160 530 160 {lab=vdd}
 C {lab_pin.sym} 530 160 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPOUTP
-L=6
-W=320
-nf=40
+L=5
+W=240
+nf=30
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -64,9 +64,9 @@ C {lab_pin.sym} 420 270 0 1 {name=l11 lab=vdd}
 N 420 320 530 320 {lab=vdd}
 C {lab_pin.sym} 530 320 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPOUTM
-L=6
-W=320
-nf=40
+L=5
+W=240
+nf=30
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -79,9 +79,9 @@ C {lab_pin.sym} 420 430 0 1 {name=l15 lab=vdd}
 N 420 480 530 480 {lab=vdd}
 C {lab_pin.sym} 530 480 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MPBIAS
-L=6
-W=32
-nf=4
+L=5
+W=24
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -157,8 +157,8 @@ C {lab_pin.sym} 1010 480 0 1 {name=l36 lab=vdd}
 T {psteer} 1300 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 0 0 0 {name=MPSWP
 L=0.15
-W=48
-nf=12
+W=44
+nf=11
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -172,8 +172,8 @@ N 1380 0 1490 0 {lab=vdd}
 C {lab_pin.sym} 1490 0 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 160 0 0 {name=MPDMP
 L=0.15
-W=48
-nf=12
+W=44
+nf=11
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -187,8 +187,8 @@ N 1380 160 1490 160 {lab=vdd}
 C {lab_pin.sym} 1490 160 0 1 {name=l44 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 320 0 0 {name=MPSWM
 L=0.15
-W=48
-nf=12
+W=44
+nf=11
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -202,8 +202,8 @@ N 1380 320 1490 320 {lab=vdd}
 C {lab_pin.sym} 1490 320 0 1 {name=l48 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 480 0 0 {name=MPDMM
 L=0.15
-W=48
-nf=12
+W=44
+nf=11
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -263,9 +263,9 @@ N 1860 320 1970 320 {lab=vss}
 C {lab_pin.sym} 1970 320 0 1 {name=l64 lab=vss}
 T {ncascode} 2260 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2320 0 0 0 {name=MNCASR
-L=0.5
-W=72
-nf=18
+L=0.35
+W=48
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -278,9 +278,9 @@ C {lab_pin.sym} 2340 50 0 1 {name=l67 lab=nar}
 N 2340 0 2450 0 {lab=vss}
 C {lab_pin.sym} 2450 0 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2320 160 0 0 {name=MNCASP
-L=0.5
-W=72
-nf=18
+L=0.35
+W=48
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -293,9 +293,9 @@ C {lab_pin.sym} 2340 210 0 1 {name=l71 lab=nap}
 N 2340 160 2450 160 {lab=vss}
 C {lab_pin.sym} 2450 160 0 1 {name=l72 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2320 320 0 0 {name=MNCASM
-L=0.5
-W=72
-nf=18
+L=0.35
+W=48
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -310,8 +310,8 @@ C {lab_pin.sym} 2450 320 0 1 {name=l76 lab=vss}
 T {nsteer} 2740 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNSWP
 L=0.15
-W=16
-nf=4
+W=12
+nf=3
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -325,8 +325,8 @@ N 2820 0 2930 0 {lab=vss}
 C {lab_pin.sym} 2930 0 0 1 {name=l80 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MNDMP
 L=0.15
-W=16
-nf=4
+W=12
+nf=3
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -340,8 +340,8 @@ N 2820 160 2930 160 {lab=vss}
 C {lab_pin.sym} 2930 160 0 1 {name=l84 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 320 0 0 {name=MNSWM
 L=0.15
-W=16
-nf=4
+W=12
+nf=3
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -355,8 +355,8 @@ N 2820 320 2930 320 {lab=vss}
 C {lab_pin.sym} 2930 320 0 1 {name=l88 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 480 0 0 {name=MNDMM
 L=0.15
-W=16
-nf=4
+W=12
+nf=3
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -371,8 +371,8 @@ C {lab_pin.sym} 2930 480 0 1 {name=l92 lab=vss}
 T {no group} 3220 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3280 0 0 0 {name=MNBIAS
 L=6
-W=24
-nf=3
+W=16
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -716,8 +716,8 @@ N 3300 3520 3410 3520 {lab=vdd}
 C {lab_pin.sym} 3410 3520 0 1 {name=l184 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3280 3680 0 0 {name=MNCDP
 L=8
-W=544
-nf=68
+W=560
+nf=70
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -791,8 +791,8 @@ N 3300 4320 3410 4320 {lab=vdd}
 C {lab_pin.sym} 3410 4320 0 1 {name=l204 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3280 4480 0 0 {name=MNCDM
 L=8
-W=544
-nf=68
+W=560
+nf=70
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -805,7 +805,7 @@ C {lab_pin.sym} 3300 4530 0 1 {name=l207 lab=vss}
 N 3300 4480 3410 4480 {lab=vss}
 C {lab_pin.sym} 3410 4480 0 1 {name=l208 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3280 4640 0 0 {name=MNCB
-L=1.45
+L=1.55
 W=1
 nf=1
 mult=1
@@ -820,7 +820,7 @@ C {lab_pin.sym} 3300 4690 0 1 {name=l211 lab=vss}
 N 3300 4640 3410 4640 {lab=vss}
 C {lab_pin.sym} 3410 4640 0 1 {name=l212 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3280 4800 0 0 {name=MPCB
-L=0.3
+L=0.45
 W=1
 nf=1
 mult=1
