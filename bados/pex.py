@@ -116,7 +116,7 @@ def convert(text, cell, ports, source):
     if not ends or ends[0] < start:
         raise BadosError(f"{source}: the .subckt of {cell} has no .ends")
 
-    body = []
+    body, capacitors = [], []
     devices = 0
     for number_, line in enumerate(lines[start + 1:ends[0]], start=start + 2):
         where = f"{source} line {number_}"
@@ -132,12 +132,16 @@ def convert(text, cell, ports, source):
             parts = line.split()
             if len(parts) != 4:
                 raise BadosError(f"{where}: capacitor line is not 'name node node value': {line!r}")
-            number(parts[3], where)
-            body.append(line)
+            capacitors.append((*sorted(parts[1:3]), number(parts[3], where), parts[3]))
         else:
             raise BadosError(f"{where}: unexpected element {line.split()[0]}")
     if devices == 0:
         raise BadosError(f"{source}: the .subckt of {cell} holds no device")
+
+    # Magic lists the coupling capacitors in no fixed order, so they are sorted by their
+    # nets and named again, which makes the netlist the same for the same layout
+    capacitors.sort()
+    body += [f"C{index} {first} {second} {text}" for index, (first, second, _, text) in enumerate(capacitors)]
     return [f".subckt {cell} {' '.join(ports)}"] + body + [".ends"], devices
 
 

@@ -14,7 +14,7 @@ driven from the pulse and from its complement, each by an inverter of its own
 inside the pump, whose side that turns a switch on is twice as strong as the
 other, so that one switch of a pair is on before the other turns off. The
 dump node of each output is held at the output's level by a small unity-gain
-buffer and decoupled by 31 pF, so the cascode drain sees nearly the same
+buffer and decoupled by about 32 pF, so the cascode drain sees nearly the same
 voltage in both positions of the pair, and no large node is ever switched. The
 cascode gates are decoupled by 2 pF each, and the mirror gates carry their own
 gate capacitance of several picofarads.
@@ -42,7 +42,7 @@ Ports
    * - ibias
      - in
      - reference, 20 uA drawn out of the pin by an external sink; the pin
-       sits near 0.43 V at tt
+       sits near 0.41 V at tt
    * - up, upb
      - in
      - UP pulse and its complement: source into outp, sink from outm; each
@@ -63,8 +63,10 @@ first, from the lookup tables at tt and at ss_hot.
 - Mirrors: the mismatch between UP and DN current at one output comes from
   the PMOS output and copy and the NMOS output and reference. The tool keeps
   the smallest matched area whose sigma, sqrt(2 sigma_n^2 + 2 sigma_p^2) with
-  sigma_x = gm/ID x A_VT / sqrt(2 W L), stays within 0.5 % at 3 sigma, with
-  the NMOS output at ten fingers or fewer.
+  sigma_x = sqrt((gm/ID x sigma_dVT)^2 + sigma_dbeta^2) / sqrt(2), stays
+  within 0.5 % at 3 sigma, with the NMOS output at ten fingers or fewer. The
+  pair sigmas sigma_dVT and sigma_dbeta are read off the mismatch grid at the
+  device's own W and L (see the README, Mismatch).
 - Cascodes: the shortest length that holds the current within 0.1 % over the
   0.4 V hold range, at a set gm/ID (15 for NMOS, 9 for PMOS).
 - Steering switches: the fewest fingers that pass I_CP with 60 mV across the
@@ -82,6 +84,10 @@ first, from the lookup tables at tt and at ss_hot.
   capacitance over 0.25 %, as NMOS capacitors of 8 x 8 um fingers.
 - No device is wider than 1000 um, the widest bin of the kit's models.
 
+The sizes below replace the earlier ones because the tool's lookup tables and
+its mismatch data were refined, and the sizer chose a different pump from the
+new data.
+
 .. list-table:: Devices, as sized (design/sizes/chargepump.toml holds them all)
    :header-rows: 1
 
@@ -91,9 +97,9 @@ first, from the lookup tables at tt and at ss_hot.
      - L (um)
      - Role
    * - MPREF; MPCOPY, MPOUTP, MPOUTM
-     - 4; 40 each
+     - 3; 30 each
      - 8
-     - 6
+     - 5
      - PMOS reference diode; copy to the NMOS reference, sources
    * - MNREF, MNOUTP, MNOUTM
      - 10 each
@@ -106,17 +112,17 @@ first, from the lookup tables at tt and at ss_hot.
      - 0.5
      - PMOS cascodes
    * - MNCASP, MNCASM, MNCASR
-     - 18 each
+     - 12 each
      - 4
-     - 0.5
+     - 0.35
      - NMOS cascodes
    * - MPSWP, MPDMP, MPSWM, MPDMM
-     - 12 each
+     - 11 each
      - 4
      - 0.15
      - PMOS steering pairs
    * - MNSWP, MNDMP, MNSWM, MNDMM
-     - 4 each
+     - 3 each
      - 4
      - 0.15
      - NMOS steering pairs
@@ -136,10 +142,20 @@ first, from the lookup tables at tt and at ss_hot.
      - 0.5
      - dump buffers, tails MNTAILP/M of one mirror finger
    * - MNCDP, MNCDM
-     - 68 each
+     - 70 each
      - 8
      - 8
      - dump decoupling
+   * - MPBIAS; MNBIAS
+     - 3; 2
+     - 8
+     - 5; 6
+     - currents of the NMOS and of the PMOS cascode bias
+   * - MNCB; MPCB
+     - 1 each
+     - 1
+     - 1.55; 0.45
+     - NMOS and PMOS cascode bias diodes
 
 Predictions and hand calculations
 ---------------------------------
@@ -158,53 +174,58 @@ the ones that those tests printed.
      - Tool
      - Simulated
    * - I_CP at tt
-     - 20 uA x 40/4 x 10/10 = 200 uA
+     - 20 uA x 30/3 x 10/10 = 200 uA
      - 200 uA
-     - 199.85 and 199.86 uA, source and sink, extracted (run A)
+     - 199.82 and 199.80 uA, source and sink, extracted (run B)
    * - sigma of (I_up - I_dn)/I at one output
-     - 0.153 % with the kit's mismatch constants
+     - 0.171 % with the kit's mismatch constants
      - 0.166 %
-     - 0.136 % over 30 pump instances at tt_mm on the schematic netlist
+     - 0.153 % over 30 pump instances at tt_mm on the schematic netlist
    * - NMOS mirror drain, tt / ss_hot at 0.61 V
      -
-     - 0.316 / 0.405 V
-     - 0.328 / 0.410 V at the operating point of the schematic
+     - 0.313 / 0.406 V
+     - 0.326 / 0.412 V at the operating point of the schematic
    * - PMOS mirror source-drain, tt / ss_hot at 1.01 V
      -
-     - 0.352 / 0.334 V
-     - 0.365 / 0.339 V at the operating point of the schematic
+     - 0.362 / 0.343 V
+     - 0.369 / 0.340 V at the operating point of the schematic
    * - steering-node capacitance
      -
-     - 76 fF
-     - 88 fF, the devices' own capacitances at the operating point
+     - 78 fF
+     - 82 fF, the devices' own capacitances at the operating point
    * - dump decoupling
-     - 68 x 8 x 8 um x 7 fF/um2 = 30 pF
-     - 30.6 pF
-     - 32.3 pF at the operating point
+     - 70 x 8 x 8 um x 7 fF/um2 = 31 pF
+     - 31.5 pF
+     - 33.3 pF at the operating point
    * - switch-gate edges, turning on
      -
-     - 10 ps (PMOS), 15 ps (NMOS)
-     - 13.5 and 19.9 ps (10 to 90 % over 0.8) on one UP edge of 40 ps
+     - 9.9 ps (PMOS), 14.0 ps (NMOS)
+     - 13.2 and 19.4 ps (10 to 90 % over 0.8) on one UP edge of 40 ps
    * - dump-buffer tail and input gm
      - one mirror finger, 20 uA in saturation
-     - 17.0 uA, 159 uS
+     - 17.0 uA, 161 uS
      - 17.2 uA, 166 uS (the tail sits below its VDSAT)
 
-The charge of one pulse: at tt with both outputs held at 0.9 V, the period with
-UP 200 ps and DN 100 ps put 17.39 fC into outp and the period with both at
-100 ps took 2.69 fC out of it, so 100 ps more of UP moved 20.08 fC. The hand
-calculation is I_CP x 100 ps = 20.0 fC at half swing, 0.4 % below (run A, the
+The worst headroom margin that the tool predicts is negative: on the PMOS
+side at ss_hot, at the top of the hold range, the worse of the mirror's and
+the cascode's margins above VDSAT is -15 mV (worst_headroom_margin in the
+sizes file). The sign-off rows pass there (see Results after extraction).
+
+The charge of one pulse: at tt with both outputs held at 0.9 V, the sixth
+period (UP 200 ps, DN 100 ps) put 17.67 fC into outp and the fifth (both at
+100 ps) took 2.43 fC out of it, so 100 ps more of UP moved 20.10 fC. The hand
+calculation is I_CP x 100 ps = 20.0 fC at half swing, 0.5 % below (run B, the
 middle train at tt).
 
 Results after extraction
 ------------------------
 
-Run A is ``signoff run signoff/sampler.toml`` on the committed design, on
-2026-12-20. It simulates the project's extraction (``bados pex``: Magic's
-coupling capacitance with the fingers of each device merged) and left its
-figures in ``build/signoff/sampler/report.json``.
+Run B is ``signoff run signoff/sampler.toml`` on the present design, on
+2026-12-20 on 8 cores. It simulates the project's extraction (``bados pex``:
+Magic's coupling capacitance with the fingers of each device merged) and left
+its figures in ``build/signoff/sampler/report.json``.
 
-.. list-table:: cp bench, extracted netlist (run A)
+.. list-table:: cp bench, extracted netlist (run B)
    :header-rows: 1
 
    * - Corner
@@ -215,73 +236,80 @@ figures in ``build/signoff/sampler/report.json``.
      - fixed_fc
      - settling_pct
    * - tt
-     - 0.07
-     - 0.79
+     - 0.12
+     - 0.63
      - 1.10, outm
-     - 200.98 to 202.28
-     - -3.55
-     - 0.23
+     - 200.67 to 201.84
+     - -3.19
+     - 0.18
    * - ss_hot
-     - 0.30
-     - 1.46
+     - 0.43
+     - 1.73
      - 0.61, outm
-     - 201.60 to 202.93
-     - -3.90
-     - 0.31
+     - 197.77 to 202.36
+     - -3.49
+     - 0.26
    * - ff_cold
-     - 0.11
-     - 0.38
+     - 0.14
+     - 0.43
      - 0.99, outm
-     - 200.81 to 201.83
-     - -3.40
-     - 0.27
+     - 200.82 to 201.59
+     - -3.15
+     - 0.19
    * - sf
-     - 0.09
-     - 0.78
+     - 0.11
+     - 0.65
      - 1.10, outm
-     - 201.51 to 203.08
-     - -3.74
-     - 0.24
+     - 201.24 to 202.55
+     - -3.39
+     - 0.18
    * - fs
-     - 0.09
-     - 0.90
-     - 1.10, outm
-     - 200.83 to 202.00
-     - -3.42
-     - 0.21
+     - 0.14
+     - 0.65
+     - 0.90, outm
+     - 200.34 to 201.65
+     - -3.01
+     - 0.17
 
 Over 30 mismatch samples at tt, mean + 3 sigma is 0.57 % for the DC mismatch
-and 1.66 % for the pulse mismatch. All four binding rows are met
+and 1.42 % for the pulse mismatch. All four binding rows are met
 (cp_mismatch and cp_pulse_mismatch at most 2 % at every corner,
 cp_mismatch_mc and cp_pulse_mismatch_mc at most 2 % as mean + 3 sigma), and the
 stretch rows cp_mismatch_skewed (1 %) and cp_pulse_current (180 to 220 uA)
-are met. The fault cp_mirror_missized, one finger more on MNOUTP, gives 9.3 to
-9.5 % at the five corners, so spec:cp_mismatch fails as it must.
+are met. The fault cp_mirror_missized, one finger more on MNOUTP, gives 9.29 to
+9.54 % at the five corners, so spec:cp_mismatch fails as it must.
 
-The pulse currents lie 0.4 to 1.5 % above the DC current, and the fixed charge
-is about -3.5 fC per period, the same in every period, so it shifts the loop's
-lock point and is removed by calibration. The settling figure is the change of
-the charge per period from the third period to the sixth, whose widths are
-equal.
+At ss_hot the worst DC and pulse figures lie at the bottom of the hold range
+(0.61 V), on the NMOS side. At the top of the range (1.01 V), where the tool
+predicts the negative PMOS margin, run B measured 0.24 % of DC mismatch and at
+most 0.77 % of pulse mismatch.
 
-The dump buffers hold each dump node within 13 mV of its output over the
-hold range at every corner (operating points of the extracted netlist; the
-largest, +13 mV, is at ss_hot at 0.61 V, where the tail has little drain
-voltage). Between pulses a buffer restores its dump node with a time constant
-of about 190 ns (31 pF over 159 uS), so a 100 ps pulse that lands on one side
-leaves a step of 0.65 mV that decays over many periods.
+The pulse currents lie 0.4 to 1.6 % above the DC current at the middle of the
+hold range, except the two sinks at ss_hot at the bottom of the range, which
+lie 0.5 and 0.7 % below it. The fixed charge is -3.0 to -3.5 fC per period,
+the same in every period, so it shifts the loop's lock point and is removed
+by calibration. The settling figure is the change of the charge per period
+from the third period to the sixth, whose widths are equal.
+
+The dump buffers hold each dump node within 18 mV of its output over the
+hold range at every corner (the operating points at the start of the cp
+bench's runs with UP and DN off, on the extracted netlist; the largest,
++17 mV, is at ss_hot at 0.61 V, where the tail has little drain voltage).
+Between pulses a buffer restores its dump node with a time constant of about
+196 ns (31.5 pF over 161 uS), so a 100 ps pulse that lands on one side leaves
+a step of 0.63 mV that decays over many periods.
 
 Layout
 ------
 
-The cell is 291.6 x 125.1 um (36,485 um2). The floorplan is mirror-symmetric
+The cell is 260.2 x 145.7 um (37,898 um2). The floorplan is mirror-symmetric
 about a vertical axis, with the outp side on the left. The matched mirror
 groups are common-centroid with every device centred on its group's centre,
 the output trunks lie between a vdd and a vss trunk, and the routing of the
 UP and DN families is kept apart (see the README, Layout technology).
-Extraction adds 3,964 fF of wiring in all, 36.5 fF on each output.
+Extraction adds 3,559 fF of wiring in all, 35.4 fF on each output.
 
-.. list-table:: Extracted coupling to each output, fF (run A's netlist)
+.. list-table:: Extracted coupling to each output, fF (run B's netlist)
    :header-rows: 1
 
    * - Net
@@ -294,30 +322,30 @@ Extraction adds 3,964 fF of wiring in all, 36.5 fF on each output.
      - 0.15, 0.03
      - 0.03, 0.15
    * - gsp, gsm (PMOS switch gates)
-     - 0.85, 0
-     - 0, 0.85
+     - 0.80, 0
+     - 0, 0.80
    * - gdp, gdm
      - 0.10, 0
      - 0, 0.10
    * - hsp, hsm (NMOS switch gates)
-     - 0.25, 0
-     - 0, 0.25
+     - 0.19, 0
+     - 0, 0.19
    * - hdp, hdm
      - 0.00, 0
      - 0, 0.00
    * - pxp, pxm (PMOS steering nodes)
-     - 7.48, 0
-     - 0, 7.48
+     - 7.33, 0
+     - 0, 7.33
    * - nxp, nxm (NMOS steering nodes)
-     - 2.55, 0
-     - 0, 2.55
+     - 2.40, 0
+     - 0, 2.40
    * - outm to outp
-     - 0.003
+     - 0.004
      -
 
 Every gate and steering node couples to its own output only, and equally on
 both sides. The gate figures are the switch's own gate poly beside its drain
-contacts. The control inputs couple unequally by up to 0.17 fF, because each
+contacts. The control inputs couple unequally by up to 0.16 fF, because each
 input's trunk runs in the bus on one side and beside the axis on the other.
 
 Limits of this characterisation

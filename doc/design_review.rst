@@ -147,25 +147,25 @@ the fixes.
      - high
      - Mirrors and cascodes always on, each current steered between its
        output and a dump node, bias nodes decoupled.
-     - The pulse part of the cp bench: pulse_ua 200.8 to 203.1 uA and
-       pulse_mismatch_pct at most 1.46 % over the corners after extraction
-       (run A of :doc:`chargepump`).
+     - The pulse part of the cp bench: pulse_ua 197.8 to 202.6 uA and
+       pulse_mismatch_pct at most 1.73 % over the corners after extraction
+       (run B of :doc:`chargepump`).
    * - R12
      - An opposite-type steering partner has 0.81 V of gate drive with
        0.81 V of back bias at ss_hot.
      - high
      - Each current is steered by a pair of one type on the pulse and its
        complement, whose local drivers make before they break.
-     - The cp bench at ss_hot: 1.46 % (run A).
+     - The cp bench at ss_hot: 1.73 % (run B).
    * - R13
      - A dump node at a fixed vcm made the cascode drain step on every edge,
        up to 19 % of pulse mismatch at the top of the hold range.
      - high
      - One dump node per output, held at the output's level by a buffer of
-       its own and decoupled by 31 pF; the NMOS cascode is sized for headroom
-       at ss_hot.
+       its own and decoupled by about 32 pF; the NMOS cascode is sized for
+       headroom at ss_hot.
      - The cp bench at the bottom, middle and top of the hold range at every
-       corner (run A).
+       corner (run B).
    * - R14
      - The pulse figure moved with the time step.
      - medium
@@ -177,8 +177,8 @@ the fixes.
      - medium
      - Three trains of six periods, UP and DN pulsing together, the first two
        periods dropped, on the merged extraction (P6).
-     - Run A's spec stage took 422 s on 8 cores, 52 core-minutes with the
-       fault; ``.ci/run`` prints the sign-off stage time.
+     - Run B's spec stage took 278 s on 8 cores, and its fault stage 113 s;
+       ``.ci/run`` prints the sign-off stage time.
    * - R16
      - MNOUTP's and MNREF's centroids sat about 2 um either side of the NMOS
        group's centre, and dnb and pxp coupled to outp far more than to outm.
@@ -218,7 +218,7 @@ Findings from the charge pump work
      - low
      - Gone with the steered pump, which has no clamp: every current flows
        into its output or its dump node.
-     - leak_ua of the cp bench, 0.0003 uA at ss_hot (run A of
+     - leak_ua of the cp bench, 0.0003 uA at ss_hot (run B of
        :doc:`chargepump`).
    * - P3
      - The PMOS cascode bias takes its current from the NMOS mirror, which is
@@ -229,7 +229,7 @@ Findings from the charge pump work
      - A start-up detector pulls vbpc down while vbn is low.
      - ``tests/test_chargepump_prediction.py`` ramps the supply from 0 V at
        tt, ss and ff and finds the bias at its operating point; the 30
-       samples of run A all measure.
+       samples of run B all measure.
    * - P4
      - At ss_hot the sink of the PMOS cascode bias, an NMOS mirror finger
        whose drain is vbpc, sits at about 0.15 V, under its VDSAT, and carries
@@ -237,7 +237,7 @@ Findings from the charge pump work
        than predicted.
      - medium
      - The tool reads that sink's current at its own drain voltage and sizes
-       its finger count with the diode (three fingers).
+       its finger count with the diode (two fingers).
      - The hot-corner operating-point test of
        ``tests/test_chargepump_prediction.py``, within 40 mV.
    * - P5
@@ -246,13 +246,14 @@ Findings from the charge pump work
        when UP and DN edges coincide, which changes the charge of the period
        and reads as 2.4 to 9 % of pulse mismatch after extraction.
      - high
-     - The layout keeps the two families' routing apart, below 0.06 fF
+     - The layout keeps the two families' routing apart, below 0.07 fF
        between them.
-     - The family tests of ``tests/test_layout.py``; run A's pulse mismatch.
+     - The family tests of ``tests/test_layout.py``; run B's pulse mismatch.
    * - P6
-     - With one device per finger the extracted pump has 516 devices, and a
-       cp run with its three pulse trains takes about 15 CPU-minutes, far
-       past the CI budget for 40 runs.
+     - With one device per finger the extracted pump of an earlier layout
+       had 516 devices (the present layout has 598 fingers), and a cp run
+       with its three pulse trains took about 15 CPU-minutes, far past the
+       CI budget for 40 runs.
      - medium
      - ``bados pex`` merges the parallel fingers of each device, as the
        schematic writes them (nf, whole width), and keeps every capacitor;

@@ -36,8 +36,19 @@ def test_fingers_merge_into_one_device():
     assert found["X0"] == {"w": "32", "l": "0.5", "ad": "4.48", "as": "4.48", "pd": "33.12", "ps": "33.12", "nf": "4"}
     print("a device without M stays one finger")
     assert found["X1"]["w"] == "4" and found["X1"]["nf"] == "1" and found["X1"]["ps"] == "4.28"
-    print("capacitors are kept, the floating-node note is dropped")
-    assert "C0 out vss 1.25f" in lines and "C1 in vss 0.5f" in lines
+    print("capacitors are kept, sorted by their nets, and the floating-node note is dropped")
+    assert [line for line in lines if line.startswith("C")] == ["C0 in vss 0.5f", "C1 out vss 1.25f"]
+
+
+def test_capacitor_order_of_magic_does_not_matter():
+    text = MERGED.read_text()
+    swapped = text.replace("C0 out vss 1.25f", "C9 vss out 1.25f").replace("C1 in vss 0.5f", "C0 in vss 0.5f")
+    lines = [line for line in text.splitlines() if not line.startswith("C")]
+    capacitors = [line for line in swapped.splitlines() if line.startswith("C")]
+    for order in (capacitors, capacitors[::-1]):
+        print("capacitors in Magic's order:", order)
+        variant = "\n".join(lines[:-1] + order + lines[-1:]) + "\n"
+        assert pex.convert(variant, "small", PORTS, MERGED.name) == pex.convert(text, "small", PORTS, MERGED.name)
 
 
 def test_ports_follow_the_schematic_order():

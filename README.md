@@ -64,6 +64,22 @@ The tool is one Python package. The build installs its command as `build/venv/bi
 
 A command that cannot do its work prints `bados COMMAND: error: ...` and exits with status 2.
 
+### Lookup tables
+
+A table holds one device at one corner. Per um of total width it stores `id_w`, `gm_w`, `gds_w`, `gmbs_w`, `cgg_w`, `cgs_w`, `cgd_w` and `cdd_w`, and per device `vth` and `vdsat`. A lookup also gives the ratio of two per-width quantities, such as `gm_id` and `gm_gds`, and `ft`. PMOS tables hold magnitudes.
+
+For the thin-oxide devices the sweep covers 26 lengths from 0.15 to 10 um, with every edge of the kit's L bins among them, finger widths of 1, 2, 4 and 8 um, VGS in 50 mV steps, VDS in 25 mV steps up to 0.2 V and in 100 mV steps above, and VSB from 0 to 1.2 V in 0.3 V steps. Along L, VSB, VDS and VGS a value is a cubic through the four nearest points, and along L only within one of the model's L bins, because the model parameters jump at a bin edge. Finger widths are never interpolated, so a request between two swept finger widths is an error, as is a request outside the swept range.
+
+Each table carries a key of its inputs, so it is swept again when the sweep's own source (`bados/lut.py`, `spice.py`, `kit.py`), the kit's model files or a corner of `signoff/sampler.limits.toml` changes. `tests/test_lut.py` holds the interpolation against a direct ngspice operating point, at lengths and VGS halfway between swept points. The largest errors are 0.77 mV of VGS at a given gm/ID and 0.21 % of ID/W for nfet_01v8, and 0.36 mV and 0.15 % for pfet_01v8.
+
+### Mismatch
+
+`bados pelgrom` runs pairs of like devices in the kit's mismatch models (tt_mm by default) and stores, for each W x L of a grid, the sigma of the pair's delta VT and delta beta. The grid has W from 1 to 512 um in powers of 2 and L of 0.5, 0.7, 1, 1.4, 2, 3, 4, 6, 8 and 10 um, with 200 samples per size, and each instance is drawn as nf = ceil(W / 8) fingers, as the blocks draw it. At 200 samples each grid point carries a sampling error of about 5 %.
+
+The sizer reads the grid at each device's own W and L, interpolating log sigma linearly in log W and log L. A candidate size outside the grid is left out, and the sizer says how many it left out. `tests/test_pelgrom.py` holds the grid against direct pair runs: -1.1 % for nfet_01v8 at 1.4 x 0.7 um, -1.6 % at 80 x 6 um (nf 10), and -0.6 % for pfet_01v8 at 320 x 6 um (nf 40).
+
+The fit also gives one slope per device, A_VT = 4.870 mV um for nfet_01v8 and 8.252 mV um for pfet_01v8. The grid departs from A_VT / sqrt(W L) by up to +55.6 % for nfet_01v8 (at W 1 x L 0.5 um, where the kit adds terms in 1/W and 1/L) and +10.8 % for pfet_01v8 (at W 1 x L 4 um, sampling noise), which is why the sizer reads the grid and not the slope.
+
 ## Sizes file
 
 The sizes file is the interface between sizing, schematic and layout. Its `[cell]` table gives the cell's `name` and its `ports` in the order of the netlist's `.subckt` line. Each `[[device]]` entry gives one transistor.
@@ -96,7 +112,7 @@ The command holds the netlist to the sizes file. It fails when xschem fails, whe
 
 `signoff run signoff/sampler.toml` runs the kit's DRC and LVS, extracts parasitics and runs the benches on the extracted netlists at the corners and samples of `signoff/sampler.limits.toml`. The benches simulate the project's own extraction, `build/pex/chargepump.spice`, which the configuration names as the cell's `extracted` netlist and which the sign-off holds to the schematic and to its own extraction's capacitance. A run takes minutes, so start it in the background. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which names each part that is not built yet.
 
-`bados pex` runs Magic with the kit's set-up and the same extraction settings as a plain Magic extraction (all coupling capacitance, no wire resistance), and asks Magic to merge the parallel fingers of each device. Magic writes a merged device as one finger with a multiplier M, which would give all its fingers one mismatch draw, so `bados pex` writes it as one device of the whole width with nf set to the finger count, as the schematic does. Every capacitor is kept. The merge matters for run time. Every finger is a device of its own in Magic's plain netlist (516 devices for the pump), and ngspice took 324 s of analysis for one pulse train of the cp bench at tt on it, against 27 s on the merged netlist of 66 devices (one run of each on the same layout). The sign-off makes 35 bench runs of three trains each, and 5 more for the fault.
+`bados pex` runs Magic with the kit's set-up and the same extraction settings as a plain Magic extraction (all coupling capacitance, no wire resistance), and asks Magic to merge the parallel fingers of each device. Magic writes a merged device as one finger with a multiplier M, which would give all its fingers one mismatch draw, so `bados pex` writes it as one device of the whole width with nf set to the finger count, as the schematic does. Every capacitor is kept. The merge matters for run time. Every finger is a device of its own in Magic's plain netlist. On an earlier layout of the pump that netlist had 516 devices, and ngspice took 324 s of analysis for one pulse train of the cp bench at tt on it, against 27 s on the merged netlist of 66 devices (one run of each on that layout). The present layout has 598 fingers, which `bados pex` merges into 69 devices. The sign-off makes 35 bench runs of three trains each, and 5 more for the fault.
 
 The continuous integration script `.ci/run` runs `make test` and then `make`, so it builds every netlist and layout from source and runs the sign-off whole. It prints `signoff/pending` and the wall time of every stage. It needs no packages from the system's package manager beyond the tools listed above.
 
@@ -153,7 +169,7 @@ Capacitance from one family to the other family's gate nets moves the switch edg
 - Each control input therefore has a bus trunk on one half and a trunk beside the axis on the other. A link joins them on the lines above the PMOS driver row, where the generator leaves room for one line per link. Each link spans alike either side of the axis.
 - A net of the axis, other than a rail (vbn, vbnc and vbpc, for example), reaches the current of both families, so a family's tracks and trunks never lie on the line next to one. In a row the family's lines lie nearest the gate bars and the nets of the axis farthest from them, and in the bus the other nets lie between the family trunks and the nets of the axis.
 
-The extracted netlist must hold every capacitance between a net of one family and a gate net of the other below 0.3 fF. The drivers are sized for 40 fF of wiring on each gate net (`wire_ff` in `spec/chargepump.toml`); the extraction of the committed layout has 26 to 44 fF. After a change to the layout, you can check both on `build/pex/chargepump.spice` by summing its capacitors by pair of nets. `tests/test_layout.py` holds the geometry to the rules behind this: no track or trunk of one family comes within three pitches of a track or trunk of the other family's gate nets on the same metal or crosses one, no family net lies beside a net of the axis, and each half of a driver row holds one block per family.
+The extracted netlist must hold every capacitance between a net of one family and a gate net of the other below 0.3 fF. The drivers are sized for 40 fF of wiring on each gate net (`wire_ff` in `spec/chargepump.toml`); the extraction of the present layout has 25 to 43 fF. After a change to the layout, you can check both on `build/pex/chargepump.spice` by summing its capacitors by pair of nets. `tests/test_layout.py` holds the geometry to the rules behind this: no track or trunk of one family comes within three pitches of a track or trunk of the other family's gate nets on the same metal or crosses one, no family net lies beside a net of the axis, and each half of a driver row holds one block per family.
 
 ### GDS
 
