@@ -14,6 +14,7 @@ COMMAND_MODULES = (
     "bados.xschem",
     "bados.layout",
     "bados.pex",
+    "bados.gain",
 )
 
 

@@ -61,6 +61,7 @@ The tool is one Python package. The build installs its command as `build/venv/bi
 | `bados schematic BLOCK` | `build/sizes/BLOCK.toml` (or `--sizes FILE`) | `BLOCK.sch` and `BLOCK.sym` in `build/xschem` (or `--sch-dir DIR`), `BLOCK.spice` in `build/netlist` (or `--netlist-dir DIR`) |
 | `bados layout CELL` | `build/sizes/CELL.toml` (or `--sizes FILE`) | `build/gds/CELL.gds` (or `--out FILE`) |
 | `bados pex CELL` | `build/gds/CELL.gds` (or `--gds FILE`), `build/sizes/CELL.toml` for the port order (or `--sizes FILE`) | `build/pex/CELL.spice` (or `--out FILE`) |
+| `bados gain --current-ua 200 --cap-ff 100 --delay-ps 40` | nothing but its options (or `--vrx-mv`, `--atx-v` and `--carrier-mhz` for equation 3.2) | the held output per side and differential, on standard output |
 
 A command that cannot do its work prints `bados COMMAND: error: ...` and exits with status 2.
 
@@ -79,6 +80,10 @@ Each table carries a key of its inputs, so it is swept again when the sweep's ow
 The sizer reads the grid at each device's own W and L, interpolating log sigma linearly in log W and log L. A candidate size outside the grid is left out, and the sizer says how many it left out. `tests/test_pelgrom.py` holds the grid against direct pair runs: -1.1 % for nfet_01v8 at 1.4 x 0.7 um, -1.6 % at 80 x 6 um (nf 10), and -0.6 % for pfet_01v8 at 320 x 6 um (nf 40).
 
 The fit also gives one slope per device, A_VT = 4.870 mV um for nfet_01v8 and 8.252 mV um for pfet_01v8. The grid departs from A_VT / sqrt(W L) by up to +55.6 % for nfet_01v8 (at W 1 x L 0.5 um, where the kit adds terms in 1/W and 1/L) and +10.8 % for pfet_01v8 (at W 1 x L 4 um, sampling noise), which is why the sizer reads the grid and not the slope.
+
+### Gain
+
+`bados/gain.py` is the one source of the sampler's gain predictions. It follows section 3.1 (Gain of the circuit) of the thesis "Full Duplex Receiver Using Time Selective Sampling of Received Signal in RF Domain". Equation 3.1 gives one side, Vout = delay x I_CP / C_CP. The pump sources I_CP into one output and sinks I_CP from the other, so the differential output is twice that, and the differential gain is G = 2 x I_CP / C_CP (4 mV/ps for 200 uA on 100 fF). Equation 3.2 replaces the delay by V_RX / (A_TX x w_c), with w_c = 2 pi f of the carrier, and the module gives it per side and differential alike. A delay of path B behind path A keeps its sign in the output.
 
 ## Sizes file
 
