@@ -18,8 +18,8 @@ BADOS = PYTHONPATH=$(HERE) $(PYTHON) -m bados
 JOBS ?= $(shell nproc)
 
 BLOCK = chargepump
-DEVICES = nfet_01v8 pfet_01v8
-CORNERS = tt ss_hot
+DEVICES = nfet_01v8 pfet_01v8 nfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5
+CORNERS = tt ss_hot ff_cold sf fs
 LIMITS_FILE = signoff/sampler.limits.toml
 
 # Python sources of each step, following the imports of the code that the step runs.
@@ -45,7 +45,7 @@ PEX_FILE = build/pex/$(BLOCK).spice
 # A failed step leaves no half-written file behind
 .DELETE_ON_ERROR:
 
-.PHONY: all test venv lut pelgrom sizes schematic layout pex views design signoff clean FORCE
+.PHONY: all test venv lut bench-lut pelgrom sizes schematic layout pex views design signoff clean FORCE
 
 all: lut pelgrom views signoff
 
@@ -77,6 +77,16 @@ lut: $(LUT_FILES)
 # recipe, so the later steps follow only the tables that were written.
 $(LUT_FILES) &: $(LUT_SOURCES) $(LIMITS_FILE) FORCE | $(VENV_STAMP)
 	$(BADOS) lut --devices $(DEVICES) --corners $(CORNERS) --jobs $(JOBS) --out build/lut
+
+# Benchmark of the table sweep, which is no part of all or test: every table swept
+# again with $(JOBS) workers and then in one process, and the times printed side by side
+BENCH_DIR = build/bench-lut
+BENCH_LUT = $(BADOS) lut --devices $(DEVICES) --corners $(CORNERS) --force
+
+bench-lut: | $(VENV_STAMP)
+	rm -rf $(BENCH_DIR)
+	$(BENCH_LUT) --jobs $(JOBS) --out $(BENCH_DIR)/jobs --times $(BENCH_DIR)/jobs.json
+	$(BENCH_LUT) --jobs 1 --out $(BENCH_DIR)/single --times $(BENCH_DIR)/single.json --against $(BENCH_DIR)/jobs.json
 
 pelgrom: $(PELGROM_FILE)
 
@@ -119,6 +129,6 @@ signoff: views
 
 # Build products, leaving the virtual environment in place
 clean:
-	rm -rf build/lut build/sizes build/xschem build/netlist build/gds build/pex build/signoff
+	rm -rf build/lut build/bench-lut build/sizes build/xschem build/netlist build/gds build/pex build/signoff
 
 FORCE:

@@ -18,14 +18,23 @@ LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "sampler.limi
 # The steering switches of the pump sit near mid-supply, so thin devices are swept to 1.2 V of back bias
 THIN_VSB = (0.0, 0.3, 0.6, 0.9, 1.2)
 
+# The amplifier's PMOS input pair sits about 1 V below VDDH, so thick devices are swept to 1.5 V
+THICK_VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5)
+
 # Every edge of the kit's L bins is a swept length, because a lookup
 # interpolates within one bin only (thin bins 0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8 um,
-# thick bins 0.5, 0.6, 0.8, 1, 2, 4, 8 um).
+# thick bins 0.5, 0.6, 0.8, 1, 2, 4, 8 um). The short thick bins get a node
+# inside each, because the threshold moves fast with L below 1 um.
 THIN_LENGTHS = (
     0.15, 0.155, 0.17, 0.18, 0.19, 0.205, 0.23, 0.25, 0.28, 0.31, 0.35, 0.42, 0.5,
     0.6, 0.7, 0.85, 1.0, 1.2, 1.6, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0,
 )
-THICK_LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.4, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+# The lvt model's current bends sharply just above the 2 um bin edge, so its
+# sweep has four more lengths there.
+LVT_LENGTHS = tuple(sorted(THIN_LENGTHS + (2.1, 2.2, 2.35, 2.75)))
+THICK_LENGTHS = (
+    0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.6, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0,
+)
 LAYOUT_FINGER_WIDTHS = (1.0, 2.0, 4.0, 8.0)
 MISMATCH_SIZES = ((2.0, 2.0), (4.0, 4.0), (8.0, 8.0), (16.0, 16.0))
 
@@ -57,17 +66,17 @@ class Device:
 
 # Device catalogue
 # VDS is swept in fine steps up to vds_fine_top, where the current bends
-# most, and in vds_step above. The thick-oxide sweeps use coarser steps so
-# that a table stays near 10 MB over the wider 3.3 V range.
+# most, and in vds_step above. The thick-oxide sweeps use coarser VDS steps
+# so that a table stays under 10 MB over the wider 3.3 V range.
 THICK_STEPS = {"vds_step": 0.15, "vds_fine_step": 0.05, "vds_fine_top": 0.3}
 DEVICES = {
     device.name: device
     for device in (
         Device("nfet_01v8", "n", 0.15, 0.36, "vdd", THIN_LENGTHS, vsb=THIN_VSB),
         Device("pfet_01v8", "p", 0.15, 0.42, "vdd", THIN_LENGTHS, vsb=THIN_VSB),
-        Device("nfet_01v8_lvt", "n", 0.15, 0.42, "vdd", THIN_LENGTHS, vsb=THIN_VSB),
-        Device("nfet_g5v0d10v5", "n", 0.5, 0.42, "vddh", THICK_LENGTHS, **THICK_STEPS),
-        Device("pfet_g5v0d10v5", "p", 0.5, 0.42, "vddh", THICK_LENGTHS, **THICK_STEPS),
+        Device("nfet_01v8_lvt", "n", 0.15, 0.42, "vdd", LVT_LENGTHS, vsb=THIN_VSB),
+        Device("nfet_g5v0d10v5", "n", 0.5, 0.42, "vddh", THICK_LENGTHS, vsb=THICK_VSB, **THICK_STEPS),
+        Device("pfet_g5v0d10v5", "p", 0.5, 0.42, "vddh", THICK_LENGTHS, vsb=THICK_VSB, **THICK_STEPS),
     )
 }
 

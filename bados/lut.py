@@ -4,6 +4,7 @@ import hashlib
 import json
 import math
 import os
+import shutil
 import time
 import zipfile
 import zlib
@@ -17,7 +18,7 @@ from bados import kit as kits
 from bados import spice
 from bados.errors import BadosError
 
-TABLE_FORMAT = "2"
+TABLE_FORMAT = "3"
 
 # A table is swept again whenever the code that writes its deck or reads its output changes
 SOURCES = tuple(Path(__file__).resolve().parent / name for name in ("lut.py", "spice.py", "kit.py"))
@@ -41,8 +42,9 @@ SUBDIVISIONS = 4
 REFINE = 16
 
 # Stored values keep 14 bits of mantissa, a relative error under 3.1e-5 and
-# far below the interpolation error, so that a table of a thin device
-# compresses to about 10 MB instead of 16 MB.
+# far below the interpolation error. Each quantity is stored as the
+# differences of its float32 bit patterns along VGS, split into four byte
+# planes, which zlib packs about 2.5 times tighter than the plain floats.
 KEPT_BITS = 14
 
 RERUN = "run bados lut to sweep it again"
@@ -314,6 +316,19 @@ def shorten(values):
     return ((bits + half) & mask).view(np.float32)
 
 
+def pack(values):
+    """Byte planes of the VGS differences of shortened values: shape (4,) + values.shape, uint8"""
+    bits = shorten(values).view("<u4")
+    steps = np.diff(bits, axis=-1, prepend=np.zeros_like(bits[..., :1]))
+    return np.ascontiguousarray(np.moveaxis(steps[..., np.newaxis].view(np.uint8), -1, 0))
+
+
+def unpack(planes):
+    """float32 values of pack's byte planes"""
+    steps = np.ascontiguousarray(np.moveaxis(planes, 0, -1)).view("<u4")[..., 0]
+    return np.cumsum(steps, axis=-1, dtype=np.uint32).view("<u4").view(np.float32)
+
+
 def write_table(path, kit, device, corner, sweep, key, tables):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -334,7 +349,7 @@ def write_table(path, kit, device, corner, sweep, key, tables):
         "key": np.array(key),
         "format": np.array(TABLE_FORMAT),
     }
-    contents.update({name: shorten(value) for name, value in tables.items()})
+    contents.update({name: pack(value) for name, value in tables.items()})
 
     # write beside the target and rename, so that a stopped run leaves no partial table
     partial = path.with_name(f".{path.name}.partial")
@@ -358,6 +373,9 @@ def build_table(kit, device, corner, sweep, key, out_dir):
     spice.say(label, f"output read ({time.monotonic() - start:.1f} s)")
     path = table_path(out_dir, device.name, corner.name)
     write_table(path, kit, device, corner, sweep, key, tables)
+
+    # Drop the raw output of a good sweep, about 70 MB a table; a failed one keeps it
+    shutil.rmtree(run_dir)
     elapsed = time.monotonic() - start
     spice.say(label, f"wrote {path} ({path.stat().st_size / 1e6:.1f} MB) in {elapsed:.1f} s")
     return elapsed
@@ -376,8 +394,13 @@ def unique(names):
     return list(dict.fromkeys(names))
 
 
-def build_tables(device_names, corner_names, out_dir, jobs=None, kit_name=None, reduced=False, force=False):
-    """Sweep every table that is missing, unreadable or out of date; return {name: seconds or None}."""
+def build_tables(device_names, corner_names, out_dir, jobs=None, kit_name=None, reduced=False, force=False,
+                 times=None):
+    """Sweep every table that is missing, unreadable or out of date; return {name: seconds or None}.
+
+    times names a JSON file that receives the worker count, the wall time
+    and the seconds of every table.
+    """
     kit = kits.Kit(kit_name)
     devices = [kits.device(name) for name in unique(device_names)]
     corners = [kits.corner(name) for name in unique(corner_names)]
@@ -419,11 +442,51 @@ def build_tables(device_names, corner_names, out_dir, jobs=None, kit_name=None, 
     elapsed = time.monotonic() - start
     for name, seconds in results.items():
         state = "up to date" if seconds is None else f"swept in {seconds:.1f} s"
-        spice.say("lut", f"{name:24s} {state}")
+        path = Path(out_dir) / f"{name}.npz"
+        size = f", {path.stat().st_size / 1e6:.1f} MB" if path.is_file() else ""
+        spice.say("lut", f"{name:24s} {state}{size}")
     spice.say("lut", f"whole sweep took {elapsed:.1f} s wall time")
     if failures:
         raise BadosError("table sweep failed:\n" + "\n".join(failures))
+    if times is not None:
+        times = Path(times)
+        times.parent.mkdir(parents=True, exist_ok=True)
+        times.write_text(json.dumps({"jobs": jobs, "wall": elapsed, "tables": results}, indent=1) + "\n")
     return results
+
+
+def read_times(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        tables = {str(name): None if seconds is None else float(seconds) for name, seconds in data["tables"].items()}
+        return int(data["jobs"]), float(data["wall"]), tables
+    except FileNotFoundError:
+        raise BadosError(f"sweep times {path} are missing") from None
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise BadosError(f"sweep times {path} are garbled ({error!r})") from None
+
+
+def compare_times(first, second):
+    """Print the table and wall times of two sweeps side by side; return the lines."""
+    runs = [read_times(path) for path in (first, second)]
+    heads = [f"{jobs} worker{'s' if jobs != 1 else ''}" for jobs, _, _ in runs]
+    names = unique(list(runs[0][2]) + list(runs[1][2]))
+
+    def shown(seconds):
+        return "-" if seconds is None else f"{seconds:.1f} s"
+
+    lines = [f"{'table':24s} {heads[0]:>12s} {heads[1]:>12s}"]
+    for name in names:
+        lines.append(f"{name:24s} {shown(runs[0][2].get(name)):>12s} {shown(runs[1][2].get(name)):>12s}")
+    totals = [sum(seconds for seconds in tables.values() if seconds is not None) for _, _, tables in runs]
+    lines.append(f"{'sum of table times':24s} {shown(totals[0]):>12s} {shown(totals[1]):>12s}")
+    lines.append(f"{'wall time':24s} {shown(runs[0][1]):>12s} {shown(runs[1][1]):>12s}")
+    if runs[0][1] > 0:
+        lines.append(f"wall time of {heads[1]} over {heads[0]}: {runs[1][1] / runs[0][1]:.2f}")
+    for line in lines:
+        spice.say("lut times", line)
+    return lines
 
 
 # Requests
@@ -536,14 +599,19 @@ class LookupTable:
                 raise BadosError(f"lookup table {self.path}: axis {axis} is not an increasing list; {RERUN}")
             self.axes[axis] = values
         shape = tuple(len(self.axes[axis]) for axis in AXES)
+
+        # a quantity is stored packed, or as plain floats
         self.data = {}
         for quantity in QUANTITIES:
-            if contents[quantity].shape != shape:
+            stored = contents[quantity]
+            if stored.dtype == np.uint8 and stored.shape == (4,) + shape:
+                stored = unpack(stored)
+            elif stored.dtype.kind != "f" or stored.shape != shape:
                 raise BadosError(
-                    f"lookup table {self.path}: {quantity} has shape {contents[quantity].shape}, axes give {shape}; "
-                    f"{RERUN}"
+                    f"lookup table {self.path}: {quantity} has shape {stored.shape} of {stored.dtype}, axes give "
+                    f"{shape}; {RERUN}"
                 )
-            self.data[quantity] = np.asarray(contents[quantity], dtype=float)
+            self.data[quantity] = np.asarray(stored, dtype=float)
         self.segments = self._segments(np.asarray(contents["length_bins"], dtype=float))
         self.ranges = {}
         for axis, nodes in self.axes.items():
@@ -808,6 +876,24 @@ class LookupTable:
             )
         return float(crossings[0])
 
+    def width_for(self, current, gm_id, L, VDS, VSB=0.0, finger_width=None):
+        """Total width in um that carries current (A, a magnitude) at gm_id, L, VDS and VSB."""
+        current = number("current", current, single=True)
+        if current <= 0:
+            raise BadosError(f"{self.name}: current must be a positive magnitude in A, not {current:g}")
+        finger_width = self._finger_width(finger_width)
+        vgs = self.vgs_for("gm_id", gm_id, L, VDS, VSB, finger_width)
+        density = self.lookup("id_w", L, VGS=vgs, VDS=VDS, VSB=VSB, finger_width=finger_width)
+        if not density > 0:
+            raise BadosError(f"{self.name}: no current at gm_id = {gm_id:g}, L = {L:g}, VDS = {VDS:g}, VSB = {VSB:g}")
+        return current / density
+
+    def fingers_for(self, current, gm_id, L, VDS, VSB=0.0, finger_width=None):
+        """Whole number of fingers, at least one, nearest to the width that width_for gives."""
+        finger_width = float(self._finger_width(finger_width))
+        width = self.width_for(current, gm_id, L, VDS, VSB, finger_width)
+        return max(1, int(math.floor(width / finger_width + 0.5)))
+
     def _crossing(self, parsed, rows, value, low, high):
         """VGS between low and high, which bracket value, where the interpolated curve equals value"""
         ends = self._along_vgs(parsed, rows, np.array([low, high])) - value
@@ -844,9 +930,19 @@ def add_parser(subparsers):
     parser.add_argument("--kit", default=None, help=f"process kit (default {kits.KIT_NAME})")
     parser.add_argument("--force", action="store_true", help="sweep even tables that are up to date")
     parser.add_argument("--reduced", action="store_true", help="small sweep for tests")
+    parser.add_argument("--times", default=None, help="JSON file that receives the sweep's times")
+    parser.add_argument(
+        "--against", default=None, help="times file of an earlier sweep, printed beside this one's (needs --times)"
+    )
     parser.set_defaults(func=run)
     return parser
 
 
 def run(args):
-    build_tables(args.devices, args.corners, args.out, args.jobs, args.kit, args.reduced, args.force)
+    if args.against is not None and args.times is None:
+        raise BadosError("--against needs --times, to compare this sweep's times with the earlier ones")
+    if args.against is not None:
+        read_times(args.against)
+    build_tables(args.devices, args.corners, args.out, args.jobs, args.kit, args.reduced, args.force, args.times)
+    if args.against is not None:
+        compare_times(args.against, args.times)

@@ -1,5 +1,6 @@
 """ngspice runs"""
 
+import os
 import re
 import shutil
 import subprocess
@@ -35,6 +36,11 @@ ERROR_PATTERN = re.compile(
     flags=re.IGNORECASE,
 )
 
+WARNING_PATTERN = re.compile(r"\bwarning\b", flags=re.IGNORECASE)
+
+# Warning lines printed with a run's end, the rest only counted
+SHOWN_WARNINGS = 3
+
 
 def ngspice_program():
     program = shutil.which("ngspice")
@@ -59,7 +65,8 @@ def run_deck(deck, run_dir, label, max_lines=MAX_OUTPUT_LINES, start=None):
 
     Lines of the deck that echo PROGRESS_MARK are printed as they come, with
     the seconds since start (a time.monotonic value, by default the start of
-    ngspice). Any error line in the output is a BadosError.
+    ngspice). Warning lines are printed at the end, and any error line in the
+    output is a BadosError.
     """
     program = ngspice_program()
     run_dir = Path(run_dir)
@@ -72,9 +79,13 @@ def run_deck(deck, run_dir, label, max_lines=MAX_OUTPUT_LINES, start=None):
     start = time.monotonic() if start is None else start
     say(label, f"ngspice started in {run_dir} ({time.monotonic() - start:.1f} s)")
     lines = []
+
+    # keep an OpenMP build of ngspice to one thread, whatever the deck says
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
     with subprocess.Popen(
         [program, "-b", "deck.spice"],
         cwd=run_dir,
+        env=environment,
         stdin=subprocess.DEVNULL,
         stdout=subprocess.PIPE,
         stderr=subprocess.STDOUT,
@@ -94,6 +105,11 @@ def run_deck(deck, run_dir, label, max_lines=MAX_OUTPUT_LINES, start=None):
                 raise BadosError(f"{label}: ngspice printed more than {max_lines} lines; stopped (log {log_path})")
         status = process.wait()
     say(label, f"ngspice finished ({time.monotonic() - start:.1f} s)")
+    warnings = [line for line in lines if WARNING_PATTERN.search(line)]
+    for line in warnings[:SHOWN_WARNINGS]:
+        say(label, f"ngspice warning: {line.strip()}")
+    if len(warnings) > SHOWN_WARNINGS:
+        say(label, f"{len(warnings) - SHOWN_WARNINGS} more ngspice warning line(s) in {log_path}")
 
     errors = error_lines(lines)
     if errors:

@@ -1,9 +1,12 @@
 """Lookup tables"""
 
 import argparse
+import json
 import math
+import os
 import re
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +18,9 @@ from bados.cli import main as bados_main
 from bados.errors import BadosError
 
 CASES = Path(__file__).resolve().parent / "cases"
+LUT_DIR = Path(__file__).resolve().parent.parent / "build" / "lut"
+THIN = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"]
+THICK = ["nfet_g5v0d10v5", "pfet_g5v0d10v5"]
 
 # Synthetic table axes, two L bins with their edge at 0.5 um
 WIDTHS = np.array([1.0, 2.0, 4.0])
@@ -190,6 +196,55 @@ def test_inverse_out_of_reach(table):
             table.lookup("id_w", gm_id=target, L=0.5, VDS=0.45, finger_width=2.0)
 
 
+# Width for a current
+
+def test_width_for_current(table):
+    print("width and fingers for 100 uA and 50 uA at gm/ID = 8, where VGS = ln 1.25")
+    # id_w = 1e-6 1.25^5 e^0.09 / 0.5 2^0.1 = 7.1576e-6 A/um at L 0.5, VDS 0.45, finger width 2
+    density = 1e-6 * 1.25**5 * math.exp(0.09) / 0.5 * 2**0.1
+    assert density == pytest.approx(7.1576e-6, rel=1e-4)
+    width = table.width_for(100e-6, 8.0, L=0.5, VDS=0.45, VSB=0.0, finger_width=2.0)
+    print(f"  100 uA: {width:.4f} um, {table.fingers_for(100e-6, 8.0, 0.5, 0.45, 0.0, 2.0)} fingers")
+    assert width == pytest.approx(100e-6 / density, rel=1e-9) and width == pytest.approx(13.971, abs=1e-3)
+    assert table.fingers_for(100e-6, 8.0, L=0.5, VDS=0.45, VSB=0.0, finger_width=2.0) == 7
+    assert table.fingers_for(50e-6, 8.0, L=0.5, VDS=0.45, VSB=0.0, finger_width=2.0) == 3
+    assert table.fingers_for(1e-9, 8.0, L=0.5, VDS=0.45, VSB=0.0, finger_width=2.0) == 1
+
+
+def test_width_for_between_nodes(table):
+    print("width at L 0.7, VDS 0.6, VSB 0.1, finger width 4, gm/ID 6")
+    vgs = math.log(10 / 6)
+    expected = 30e-6 / synthetic_id(4.0, 0.7, 0.1, 0.6, vgs)
+    width = table.width_for(30e-6, 6.0, L=0.7, VDS=0.6, VSB=0.1, finger_width=4.0)
+    print(f"  {width:.4f} um, expected {expected:.4f} um")
+    assert width == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "args, message",
+    [
+        ({"current": 0.0}, "positive"),
+        ({"current": -1e-6}, "positive"),
+        ({"current": "1e-6"}, "current must be a number"),
+        ({"gm_id": 20.0}, "not reached"),
+        ({"gm_id": 4.0}, "not reached"),
+        ({"L": 0.149}, "outside the swept range"),
+        ({"L": 2.001}, "outside the swept range"),
+        ({"VDS": 0.901}, "outside the swept range"),
+        ({"VSB": 0.301}, "outside the swept range"),
+        ({"finger_width": 3.0}, "not a swept finger width"),
+        ({"finger_width": None}, "give finger_width"),
+    ],
+)
+def test_width_for_refused(table, args, message):
+    print(f"width_for with {args}")
+    request = {"current": 10e-6, "gm_id": 8.0, "L": 0.5, "VDS": 0.45, "VSB": 0.0, "finger_width": 2.0}
+    request.update(args)
+    for method in (table.width_for, table.fingers_for):
+        with pytest.raises(BadosError, match=message):
+            method(**request)
+
+
 # Requests refused
 
 @pytest.mark.parametrize(
@@ -338,7 +393,7 @@ def test_table_without_quantity(tmp_path):
     contents = dict(np.load(path))
     contents["format"] = np.array("1")
     np.savez_compressed(path, **contents)
-    with pytest.raises(BadosError, match="format 1, expected 2"):
+    with pytest.raises(BadosError, match=f"format 1, expected {lut.TABLE_FORMAT}"):
         lut.LookupTable(path)
 
 
@@ -443,6 +498,36 @@ def test_sweep_axes():
     assert cold.vgs[-1] == pytest.approx(2.0)
 
 
+@pytest.mark.parametrize("name", THICK)
+def test_thick_sweep_axes(name):
+    print(f"{name}: lengths, bin edges and voltages at every corner")
+    kit = kits.Kit()
+    device = kits.device(name)
+    for corner in kits.load_corners().values():
+        sweep = lut.make_sweep(device, corner, kit=kit)
+        edges = kit.length_bins(device, corner.process)
+        inside = [edge for edge in edges if sweep.lengths[0] <= edge <= sweep.lengths[-1]]
+        vddh = corner.supplies["vddh"]
+        print(f"  {corner.name}: VDDH {vddh:g} V, VGS to {sweep.vgs[-1]:g} V, VDS to {sweep.vds[-1]:g} V, "
+              f"{len(sweep.lengths)} lengths, bins {inside}, points {np.prod(sweep.shape)}")
+        assert inside == [0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 8.0]
+        assert set(inside) <= set(sweep.lengths) and sweep.length_bins == tuple(inside) + (10.0,)
+        assert sweep.lengths[0] == device.min_length == 0.5
+        assert vddh <= sweep.vgs[-1] < vddh + sweep.vgs_step and vddh <= sweep.vds[-1] < vddh + sweep.vds_step
+        assert sweep.vsb == (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5)
+        assert sweep.finger_widths == (1.0, 2.0, 4.0, 8.0)
+        if corner.name == "ff_cold":
+            assert sweep.vgs[-1] == pytest.approx(3.65) and sweep.vds[-1] == pytest.approx(3.75)
+
+
+def test_lvt_sweep_axes():
+    print("nfet_01v8_lvt: thin lengths and four more above the 2 um bin edge, to 1.8 V at tt")
+    sweep = lut.make_sweep(kits.device("nfet_01v8_lvt"), kits.corner("tt"))
+    assert set(sweep.lengths) == set(kits.THIN_LENGTHS) | {2.1, 2.2, 2.35, 2.75}
+    assert sweep.vgs[-1] == pytest.approx(1.8) and sweep.vds[-1] == pytest.approx(1.8)
+    assert sweep.vsb == (0.0, 0.3, 0.6, 0.9, 1.2)
+
+
 def test_table_key(tmp_path, monkeypatch):
     print("the key follows sweep, corner, models and the sweep's source")
     kit = kits.Kit()
@@ -490,6 +575,29 @@ def test_shortened_values():
     assert np.all(np.sign(shortened) == np.sign(values))
     exact, kept = values[1:].astype(float), shortened[1:].astype(float)
     assert np.max(np.abs(kept / exact - 1)) <= 2.0 ** -(lut.KEPT_BITS + 1)
+
+
+def test_packed_values():
+    print("packed byte planes give back the shortened values, signs, zeros and extremes included")
+    rng = np.random.default_rng(2)
+    values = (rng.normal(size=(2, 3, 4, 5, 37)) * 1e-6).astype(np.float32)
+    values[0, 0, 0, 0, :4] = (0.0, -0.0, 3.0e38, -1.0e-38)
+    values[1, 2, 3] = np.linspace(-1e-15, 1e-15, 37)
+    planes = lut.pack(values)
+    assert planes.dtype == np.uint8 and planes.shape == (4,) + values.shape
+    assert np.array_equal(lut.unpack(planes).view(np.uint32), lut.shorten(values).view(np.uint32))
+
+
+@pytest.mark.parametrize("kind", ["cut planes", "int16"])
+def test_garbled_packed_quantity(tmp_path, kind):
+    print(f"a table whose id_w is {kind}")
+    path = write_synthetic(tmp_path / "table.npz")
+    contents = dict(np.load(path))
+    planes = lut.pack(contents["id_w"])
+    contents["id_w"] = planes[:3] if kind == "cut planes" else planes.astype(np.int16)
+    np.savez_compressed(path, **contents)
+    with pytest.raises(BadosError, match="id_w has shape .* axes give .*run bados lut"):
+        lut.LookupTable(path)
 
 
 def test_stored_key_of_broken_files(tmp_path):
@@ -544,6 +652,16 @@ def test_ngspice_error_and_guard(tmp_path):
     chatty = "* chatty\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\nprint v(a)\nprint v(a)\n.endc\n.end\n"
     with pytest.raises(BadosError, match="more than"):
         spice.run_deck(chatty, tmp_path / "chatty", "chatty", max_lines=3)
+
+
+def test_warning_lines_shown(tmp_path, capsys):
+    print("five warning lines: three shown, two counted")
+    lines = "".join(f"echo warning: test line {k}\n" for k in range(5))
+    deck = f"* warnings\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{lines}.endc\n.end\n"
+    spice.run_deck(deck, tmp_path / "warnings", "warnings")
+    output = capsys.readouterr().out
+    assert output.count("ngspice warning: warning: test line") == 3
+    assert "2 more ngspice warning line(s)" in output
 
 
 def test_missing_ngspice(tmp_path, monkeypatch):
@@ -615,11 +733,73 @@ def test_command_line(reduced, tmp_path, capsys):
     assert not (tmp_path / "none").exists()
 
 
+# Sweep times
+
+def write_times(path, jobs, wall, tables):
+    path.write_text(json.dumps({"jobs": jobs, "wall": wall, "tables": tables}))
+    return path
+
+
+def test_compare_times(tmp_path, capsys):
+    print("a 3-worker and a 1-worker sweep side by side")
+    first = write_times(tmp_path / "jobs.json", 3, 20.0, {"nfet_01v8_tt": 15.0, "pfet_01v8_tt": 16.0})
+    second = write_times(tmp_path / "single.json", 1, 30.0, {"nfet_01v8_tt": 14.0, "pfet_01v8_tt": None})
+    lines = lut.compare_times(first, second)
+    print("\n".join(lines))
+    assert re.match(r"table +3 workers +1 worker$", lines[0])
+    assert re.match(r"nfet_01v8_tt +15\.0 s +14\.0 s$", lines[1])
+    assert re.match(r"pfet_01v8_tt +16\.0 s +-$", lines[2])
+    assert re.match(r"sum of table times +31\.0 s +14\.0 s$", lines[3])
+    assert re.match(r"wall time +20\.0 s +30\.0 s$", lines[4])
+    assert lines[5] == "wall time of 1 worker over 3 workers: 1.50"
+    assert "[lut times] wall time" in capsys.readouterr().out
+
+
+def test_broken_times(tmp_path):
+    print("missing, garbled and incomplete times files")
+    good = write_times(tmp_path / "good.json", 1, 1.0, {})
+    with pytest.raises(BadosError, match="missing"):
+        lut.compare_times(tmp_path / "none.json", good)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{not json")
+    with pytest.raises(BadosError, match="garbled"):
+        lut.compare_times(good, garbled)
+    incomplete = tmp_path / "incomplete.json"
+    incomplete.write_text(json.dumps({"jobs": 1, "tables": {}}))
+    with pytest.raises(BadosError, match="garbled"):
+        lut.compare_times(incomplete, good)
+
+
+def test_times_options(reduced, tmp_path, capsys):
+    print("--times writes the sweep's times, --against prints them beside an earlier file's")
+    first = tmp_path / "first.json"
+    assert bados_main(["lut", "--reduced", "--jobs", "2", "--out", str(reduced), "--times", str(first)]) == 0
+    data = json.loads(first.read_text())
+    assert data["jobs"] == 2 and data["wall"] >= 0
+    assert data["tables"] == {"nfet_01v8_tt": None, "pfet_01v8_tt": None}
+    second = tmp_path / "second.json"
+    arguments = ["lut", "--reduced", "--jobs", "1", "--out", str(reduced), "--times", str(second), "--against"]
+    assert bados_main(arguments + [str(first)]) == 0
+    output = capsys.readouterr().out
+    assert re.search(r"\[lut times\] table +2 workers +1 worker", output)
+    assert "[lut times] wall time of 1 worker over 2 workers" in output
+
+    print("  --against without --times, and with a missing file: nothing swept or written")
+    none = tmp_path / "none"
+    assert bados_main(["lut", "--out", str(none), "--against", str(first)]) == 2
+    assert "--against needs --times" in capsys.readouterr().err
+    assert bados_main(["lut", "--out", str(none), "--times", str(tmp_path / "t.json"), "--against",
+                       str(tmp_path / "missing.json")]) == 2
+    assert "missing" in capsys.readouterr().err
+    assert not none.exists() and not (tmp_path / "t.json").exists()
+
+
 # Full tables against a direct operating point
 
 # Every length and VGS lies halfway between two swept points: (finger width, L, VGS, VDS, VSB).
-# The pfet_01v8 gm/ID curve is flat or rises again near gm/ID 15 to 18 in moderate
-# inversion, where no VGS is unique, so its points keep away from there.
+# The gm/ID curves of pfet_01v8 (near gm/ID 15 to 18) and nfet_g5v0d10v5 (above about
+# 16.5) are flat or rise again in moderate inversion, where no VGS is unique, so their
+# points keep away from there.
 BIASES = {
     "nfet_01v8": [
         (1.0, 0.1625, 0.675, 0.9, 0.0),
@@ -642,12 +822,41 @@ BIASES = {
         (8.0, 7.0, 0.925, 0.5, 0.6),
         (2.0, 4.5, 1.425, 1.5, 0.0),
     ],
+    "nfet_01v8_lvt": [
+        (1.0, 0.1625, 0.575, 0.9, 0.0),
+        (2.0, 0.295, 0.625, 0.6, 0.3),
+        (4.0, 0.55, 0.525, 0.9, 0.0),
+        (8.0, 1.4, 0.775, 0.5, 0.6),
+        (2.0, 2.15, 0.675, 0.9, 0.0),
+        (4.0, 2.55, 0.725, 1.2, 0.0),
+        (1.0, 7.0, 0.625, 0.9, 0.3),
+    ],
+    "nfet_g5v0d10v5": [
+        (2.0, 0.525, 1.025, 1.65, 0.0),
+        (8.0, 0.65, 1.225, 2.1, 0.5),
+        (8.0, 0.75, 0.925, 0.6, 0.0),
+        (4.0, 0.85, 0.975, 1.2, 0.0),
+        (2.0, 1.4, 0.875, 1.65, 0.0),
+        (1.0, 1.4, 1.525, 3.0, 0.25),
+        (2.0, 2.25, 1.125, 0.9, 0.0),
+        (8.0, 3.5, 2.025, 2.4, 1.0),
+        (4.0, 7.0, 1.075, 1.65, 0.0),
+    ],
+    "pfet_g5v0d10v5": [
+        (2.0, 0.525, 1.225, 1.65, 0.0),
+        (8.0, 0.65, 1.425, 2.1, 0.5),
+        (4.0, 0.85, 1.125, 1.2, 1.0),
+        (1.0, 1.4, 1.625, 3.0, 0.25),
+        (2.0, 2.25, 1.325, 0.9, 0.0),
+        (8.0, 3.5, 2.225, 2.4, 1.0),
+        (4.0, 7.0, 1.175, 1.65, 1.0),
+    ],
 }
 MAX_VGS_ERROR = 2e-3
 MAX_CURRENT_ERROR = 0.02
 
 
-def direct_deck(kit, name, biases):
+def direct_deck(kit, name, biases, parameters=("id", "gm")):
     """One instance of the kit's model per bias, each on its own nodes, for one operating point"""
     device = kits.device(name)
     sign = device.sign
@@ -661,28 +870,130 @@ def direct_deck(kit, name, biases):
         ]
     lines += [".control", "op"]
     for index in range(len(biases)):
-        for parameter in ("id", "gm"):
+        for parameter in parameters:
             lines.append(f"echo point {index} {parameter} $&@m.x{index}.m{device.model}[{parameter}]")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def direct_points(kit, name, run_dir):
-    output = spice.run_deck(direct_deck(kit, name, BIASES[name]), run_dir, f"direct {name}")
+def direct_points(kit, name, run_dir, biases, parameters=("id", "gm")):
+    output = spice.run_deck(direct_deck(kit, name, biases, parameters), run_dir, f"direct {name}")
     values = {}
     for line in output:
         fields = line.split()
         if len(fields) == 4 and fields[0] == "point":
             values[(int(fields[1]), fields[2])] = float(fields[3])
-    expected = {(index, parameter) for index in range(len(BIASES[name])) for parameter in ("id", "gm")}
+    expected = {(index, parameter) for index in range(len(biases)) for parameter in parameters}
     if set(values) != expected:
         raise BadosError(f"direct run of {name} printed {len(values)} of {len(expected)} values")
     return values
 
 
-@pytest.mark.parametrize("name", ["nfet_01v8", "pfet_01v8"])
-def test_interpolation_against_operating_point(tables, tmp_path, name):
-    table = lut.load_table(name, "tt", tables)
+@pytest.fixture(scope="module")
+def five_tables(tables):
+    """The tt tables of all five devices in build/lut, the lvt and thick ones swept here when missing or out of date"""
+    print("nfet_01v8_lvt, nfet_g5v0d10v5 and pfet_g5v0d10v5 tables at tt in build/lut")
+    lut.build_tables(THIN[2:] + THICK, ["tt"], LUT_DIR, min(3, os.cpu_count() or 1))
+    return tables
+
+
+# Swept points of every device (finger width, L, VGS, VDS, VSB), the thick pfet's last
+# one at the bias of the amplifier's input pair
+NODE_POINTS = {
+    "nfet_01v8": [(2.0, 0.5, 0.7, 0.9, 0.3), (8.0, 0.15, 1.2, 1.8, 0.0), (1.0, 4.0, 0.45, 0.1, 1.2)],
+    "pfet_01v8": [(2.0, 0.5, 0.8, 0.9, 0.3), (4.0, 1.0, 1.8, 0.3, 0.0), (8.0, 8.0, 0.5, 1.5, 1.2)],
+    "nfet_01v8_lvt": [(2.0, 0.5, 0.55, 0.9, 0.3), (4.0, 2.1, 0.8, 0.6, 0.0), (1.0, 0.15, 1.8, 1.8, 1.2)],
+    "nfet_g5v0d10v5": [(2.0, 1.0, 1.2, 1.65, 0.5), (8.0, 0.5, 3.3, 3.3, 0.0), (1.0, 10.0, 0.8, 0.2, 1.5)],
+    "pfet_g5v0d10v5": [(4.0, 0.5, 3.3, 0.1, 0.0), (8.0, 4.0, 0.9, 3.0, 1.5), (2.0, 1.0, 1.3, 1.65, 1.0)],
+}
+NODE_PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo")
+MAX_NODE_ERROR = 0.01
+
+
+@pytest.fixture(scope="module")
+def direct(tmp_path_factory):
+    """Operating points of every device at its swept points and its biases, three runs at a time
+
+    {name: ({(index, parameter): value} at NODE_POINTS, the same at BIASES)}
+    """
+    folder = tmp_path_factory.mktemp("direct")
+    kit = kits.Kit()
+
+    def run(name):
+        nodes, biases = NODE_POINTS[name], BIASES[name]
+        values = direct_points(kit, name, folder / name, nodes + biases, NODE_PARAMETERS)
+        split = [{}, {}]
+        for (index, parameter), value in values.items():
+            part = 0 if index < len(nodes) else 1
+            split[part][(index - part * len(nodes), parameter)] = value
+        return tuple(split)
+
+    print("direct operating points of the five devices")
+    with ThreadPoolExecutor(max_workers=min(3, os.cpu_count() or 1)) as pool:
+        return dict(zip(THIN + THICK, pool.map(run, THIN + THICK)))
+
+
+@pytest.mark.parametrize("name", THIN + THICK)
+def test_table_point_against_operating_point(five_tables, direct, name):
+    table = lut.load_table(name, "tt", five_tables)
+    points = NODE_POINTS[name]
+    print(f"{name}: {len(points)} swept points against a direct operating point")
+    for point in points:
+        for axis, value in zip(("finger_width", "length", "vgs", "vds", "vsb"), point):
+            assert np.min(np.abs(table.axes[axis] - value)) < 1e-9, f"{axis} {value} is not a swept point"
+
+    worst = {}
+    for index, (width, length, vgs, vds, vsb) in enumerate(points):
+        value = {parameter: direct[name][0][(index, parameter)] for parameter in NODE_PARAMETERS}
+        expected = {
+            "id_w": abs(value["id"]) / width,
+            "gm_w": value["gm"] / width,
+            "gds_w": value["gds"] / width,
+            "gmbs_w": value["gmbs"] / width,
+            "cgg_w": (value["cgg"] + value["cgso"] + value["cgdo"]) / width,
+        }
+        errors = {}
+        for quantity, direct_value in expected.items():
+            looked_up = table.lookup(quantity, length, VGS=vgs, VDS=vds, VSB=vsb, finger_width=width)
+            errors[quantity] = looked_up / direct_value - 1
+            worst[quantity] = max(worst.get(quantity, 0.0), abs(errors[quantity]))
+        shown = ", ".join(f"{quantity} {100 * error:+.4f} %" for quantity, error in errors.items())
+        bias = f"W {width:g} L {length:g} VGS {vgs:g} VDS {vds:g} VSB {vsb:g}"
+        print(f"  {bias}: id_w {expected['id_w']:.4g} A/um; {shown}")
+    print("  worst: " + ", ".join(f"{quantity} {100 * error:.4f} %" for quantity, error in worst.items()))
+    assert max(worst.values()) <= MAX_NODE_ERROR
+
+
+@pytest.mark.parametrize("name", THIN + THICK)
+def test_swept_ranges_of_every_device(five_tables, name):
+    table = lut.load_table(name, "tt", five_tables)
+    device = kits.device(name)
+    top = {"vgs": table.axes["vgs"][-1], "vds": table.axes["vds"][-1], "vsb": table.axes["vsb"][-1]}
+    size = table.path.stat().st_size / 1e6
+    print(f"{name}: L {table.axes['length'][0]:g} to {table.axes['length'][-1]:g} um, VGS to {top['vgs']:g} V, "
+          f"VDS to {top['vds']:g} V, VSB to {top['vsb']:g} V, supply {table.supply:g} V, {size:.1f} MB")
+    assert table.axes["length"][0] == device.min_length and table.axes["length"][-1] == 10.0
+    assert list(table.axes["finger_width"]) == [1.0, 2.0, 4.0, 8.0]
+    assert top["vgs"] >= table.supply and top["vds"] >= table.supply
+    assert top["vsb"] == (1.5 if name in THICK else 1.2)
+    assert size <= 10.0
+
+    print("  a point inside, and one just outside each range")
+    inside = {"L": 1.0, "VGS": 1.0, "VDS": 1.0, "VSB": 0.3, "finger_width": 2.0}
+    assert table.lookup("id_w", **inside) > 0
+    outside = [
+        ("L", device.min_length - 0.001), ("L", 10.001), ("VGS", -0.001), ("VGS", top["vgs"] + 0.001),
+        ("VDS", -0.001), ("VDS", top["vds"] + 0.001), ("VSB", -0.001), ("VSB", top["vsb"] + 0.001),
+        ("finger_width", 0.999), ("finger_width", 8.001),
+    ]
+    for axis, value in outside:
+        with pytest.raises(BadosError, match=f"{axis} = {value:g} is outside the swept range"):
+            table.lookup("id_w", **dict(inside, **{axis: value}))
+
+
+@pytest.mark.parametrize("name", THIN + THICK)
+def test_interpolation_against_operating_point(five_tables, direct, name):
+    table = lut.load_table(name, "tt", five_tables)
     print(f"{name}: every bias between two swept lengths and two swept VGS")
     for width, length, vgs, vds, vsb in BIASES[name]:
         for axis, value in (("length", length), ("vgs", vgs)):
@@ -690,21 +1001,44 @@ def test_interpolation_against_operating_point(tables, tmp_path, name):
             k = np.searchsorted(nodes, value)
             assert 0 < k < len(nodes) and value == pytest.approx((nodes[k - 1] + nodes[k]) / 2, abs=1e-9)
 
-    direct = direct_points(kits.Kit(), name, tmp_path / "direct")
-    worst_current, worst_vgs = 0.0, 0.0
+    # five fingers carry five times the current of the one simulated
+    values = direct[name][1]
+    worst_current, worst_vgs, worst_width = 0.0, 0.0, 0.0
     for index, (width, length, vgs, vds, vsb) in enumerate(BIASES[name]):
-        current = abs(direct[(index, "id")]) / width
-        gm_id = direct[(index, "gm")] / abs(direct[(index, "id")])
+        current = abs(values[(index, "id")]) / width
+        gm_id = values[(index, "gm")] / abs(values[(index, "id")])
         looked_up = table.lookup("id_w", length, VGS=vgs, VDS=vds, VSB=vsb, finger_width=width)
         found = table.vgs_for("gm_id", gm_id, length, vds, vsb, width)
+        total = table.width_for(5 * current * width, gm_id, length, vds, vsb, width)
+        assert table.fingers_for(5 * current * width, gm_id, length, vds, vsb, width) == 5
         current_error = looked_up / current - 1
         vgs_error = found - vgs
+        width_error = total / (5 * width) - 1
         print(
             f"  W {width:g} L {length:g} VGS {vgs:g} VDS {vds:g} VSB {vsb:g}: id_w {current:.4g} A/um, "
-            f"table {100 * current_error:+.2f} %; gm/ID {gm_id:.2f}, table VGS {1e3 * vgs_error:+.2f} mV"
+            f"table {100 * current_error:+.2f} %; gm/ID {gm_id:.2f}, table VGS {1e3 * vgs_error:+.2f} mV, "
+            f"width of 5 fingers {100 * width_error:+.2f} %"
         )
         worst_current = max(worst_current, abs(current_error))
         worst_vgs = max(worst_vgs, abs(vgs_error))
-    print(f"  worst: id_w {100 * worst_current:.2f} %, VGS at gm/ID {1e3 * worst_vgs:.2f} mV")
+        worst_width = max(worst_width, abs(width_error))
+    print(f"  worst: id_w {100 * worst_current:.2f} %, VGS at gm/ID {1e3 * worst_vgs:.2f} mV, "
+          f"width {100 * worst_width:.2f} %")
     assert worst_current <= MAX_CURRENT_ERROR
     assert worst_vgs <= MAX_VGS_ERROR
+    assert worst_width <= MAX_CURRENT_ERROR
+
+
+def test_thick_nfet_gm_id_hump_reported(five_tables):
+    table = lut.load_table("nfet_g5v0d10v5", "tt", five_tables)
+    vgs, gm_id = table.curve("gm_id", L=2.0, VDS=0.45, VSB=0.0, finger_width=1.0)
+    low = int(np.argmin(np.where((vgs > 0.2) & (vgs < 0.6), gm_id, np.inf)))
+    high = int(np.argmax(np.where((vgs > 0.6) & (vgs < 1.0), gm_id, -np.inf)))
+    print(f"nfet_g5v0d10v5 at L 2: gm/ID falls to {gm_id[low]:.2f} at VGS {vgs[low]:g} V and rises to "
+          f"{gm_id[high]:.2f} at {vgs[high]:g} V")
+    assert gm_id[high] > gm_id[low] + 0.5
+    target = 0.5 * (gm_id[low] + gm_id[high])
+    with pytest.raises(BadosError, match=f"not monotonic in VGS at L = 2, VDS = 0.45, VSB = 0; it equals {target:g}"):
+        table.vgs_for("gm_id", target, L=2.0, VDS=0.45, VSB=0.0, finger_width=1.0)
+    print("  below the hump the VGS is unique")
+    assert 0.8 < table.vgs_for("gm_id", 14.0, L=2.0, VDS=0.45, VSB=0.0, finger_width=1.0) < 1.0

@@ -15,8 +15,9 @@ STUB = ROOT / "tests" / "cases" / "setup_bados_stub.sh"
 LAUNCHER = ROOT / "build" / "venv" / "bin" / "bados"
 
 # build products in the order that make writes them, the first of each group standing for it
-TABLES = ["build/lut/nfet_01v8_tt.npz", "build/lut/nfet_01v8_ss_hot.npz",
-          "build/lut/pfet_01v8_tt.npz", "build/lut/pfet_01v8_ss_hot.npz"]
+TABLE_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
+TABLE_CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
+TABLES = [f"build/lut/{device}_{corner}.npz" for device in TABLE_DEVICES for corner in TABLE_CORNERS]
 FIT = "build/lut/pelgrom.json"
 SIZES = "build/sizes/chargepump.toml"
 SCHEMATIC = ["build/xschem/chargepump.sch", "build/xschem/chargepump.sym", "build/netlist/chargepump.spice"]

@@ -34,7 +34,8 @@ The tables and the fit run `JOBS` ngspice runs at a time (the default is the num
 | Target | Builds |
 |---|---|
 | `make venv` | `build/venv` with the pinned packages and `build/venv/bin/bados` |
-| `make lut` | the tables of nfet_01v8 and pfet_01v8 at tt and ss_hot, such as `build/lut/nfet_01v8_tt.npz` |
+| `make lut` | the 25 tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt, nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss_hot, ff_cold, sf and fs, such as `build/lut/nfet_01v8_tt.npz` |
+| `make bench-lut` | a benchmark, not a test: sweeps all 25 tables into `build/bench-lut` once with `JOBS` workers and once in one process, and prints both wall times and the time of each table |
 | `make pelgrom` | `build/lut/pelgrom.json` |
 | `make sizes` | `build/sizes/chargepump.toml` from `spec/chargepump.toml` |
 | `make schematic` | `build/xschem/chargepump.sch`, `.sym` and `build/netlist/chargepump.spice` |
@@ -69,9 +70,27 @@ A command that cannot do its work prints `bados COMMAND: error: ...` and exits w
 
 A table holds one device at one corner. Per um of total width it stores `id_w`, `gm_w`, `gds_w`, `gmbs_w`, `cgg_w`, `cgs_w`, `cgd_w` and `cdd_w`, and per device `vth` and `vdsat`. A lookup also gives the ratio of two per-width quantities, such as `gm_id` and `gm_gds`, and `ft`. PMOS tables hold magnitudes.
 
-For the thin-oxide devices the sweep covers 26 lengths from 0.15 to 10 um, with every edge of the kit's L bins among them, finger widths of 1, 2, 4 and 8 um, VGS in 50 mV steps, VDS in 25 mV steps up to 0.2 V and in 100 mV steps above, and VSB from 0 to 1.2 V in 0.3 V steps. Along L, VSB, VDS and VGS a value is a cubic through the four nearest points, and along L only within one of the model's L bins, because the model parameters jump at a bin edge. Finger widths are never interpolated, so a request between two swept finger widths is an error, as is a request outside the swept range.
+A table is swept at each corner of `signoff/sampler.limits.toml` with its process section, temperature and supply (vdd for the thin-oxide devices, vddh for the thick-oxide ones), at finger widths of 1, 2, 4 and 8 um.
 
-Each table carries a key of its inputs, so it is swept again when the sweep's own source (`bados/lut.py`, `spice.py`, `kit.py`), the kit's model files or a corner of `signoff/sampler.limits.toml` changes. `tests/test_lut.py` holds the interpolation against a direct ngspice operating point, at lengths and VGS halfway between swept points. The largest errors are 0.77 mV of VGS at a given gm/ID and 0.21 % of ID/W for nfet_01v8, and 0.36 mV and 0.15 % for pfet_01v8.
+| Device | Lengths (um) | VGS and VDS | VSB (V) |
+|---|---|---|---|
+| nfet_01v8, pfet_01v8 | 26 from 0.15 to 10 | to vdd, VGS in 50 mV steps, VDS in 25 mV steps to 0.2 V and 100 mV steps above | 0 to 1.2 in 0.3 steps |
+| nfet_01v8_lvt | 30 from 0.15 to 10, with four more just above 2 um, where the model's current bends | as above | as above |
+| nfet_g5v0d10v5, pfet_g5v0d10v5 | 17 from 0.5 to 10 | to vddh, VGS in 50 mV steps, VDS in 50 mV steps to 0.3 V and 150 mV steps above | 0 to 1.5 in 0.25 steps |
+
+Every edge of the kit's L bins is a swept length. Along L, VSB, VDS and VGS a value is a cubic through the four nearest points, and along L only within one of the model's L bins, because the model parameters jump at a bin edge. Finger widths are never interpolated, so a request between two swept finger widths is an error, as is a request outside the swept range. Besides the VGS for a quantity (`vgs_for`), the inverse lookups give the width for a current at a gm/ID (`width_for`) and its nearest whole number of fingers (`fingers_for`). A curve that must be monotonic and is not, such as gm/ID against VGS, is reported rather than read.
+
+Each table carries a key of its inputs, so it is swept again when the sweep's own source (`bados/lut.py`, `spice.py`, `kit.py`), the kit's model files or a corner of `signoff/sampler.limits.toml` changes. `tests/test_lut.py` holds one swept point of each device within 1 % of a direct ngspice operating point, and the interpolation at lengths and VGS halfway between swept points against the same kind of run.
+
+| Device | ID/W halfway | VGS at a given gm/ID | `width_for` |
+|---|---|---|---|
+| nfet_01v8 | 0.21 % | 0.77 mV | 1.79 % |
+| pfet_01v8 | 0.15 % | 0.36 mV | 0.70 % |
+| nfet_01v8_lvt | 0.10 % | 0.41 mV | 0.92 % |
+| nfet_g5v0d10v5 | 0.14 % | 0.22 mV | 0.11 % |
+| pfet_g5v0d10v5 | 0.19 % | 0.61 mV | 1.36 % |
+
+The gm/ID of nfet_g5v0d10v5 falls, rises and falls again with VGS near 16 to 18, so a gm/ID in that range has no single VGS and is refused.
 
 ### Mismatch
 
