@@ -90,7 +90,9 @@ bench-lut: | $(VENV_STAMP)
 
 pelgrom: $(PELGROM_FILE)
 
-$(PELGROM_FILE): $(PELGROM_SOURCES) $(LIMITS_FILE) | $(VENV_STAMP)
+# bados pelgrom also runs every time: it fits only the devices whose own key changed
+# and leaves the file alone when none did
+$(PELGROM_FILE): $(PELGROM_SOURCES) $(LIMITS_FILE) FORCE | $(VENV_STAMP)
 	$(BADOS) pelgrom --devices $(DEVICES) --jobs $(JOBS) --out $@
 
 # Sizes, schematic, netlist and layout of the block
