@@ -19,9 +19,9 @@ C {iopin.sym} 0 280 0 0 {name=p8 lab=outp sim_pinnumber=8}
 C {iopin.sym} 0 320 0 0 {name=p9 lab=outm sim_pinnumber=9}
 T {pmirror} 340 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPREF
-L=5
-W=24
-nf=3
+L=6
+W=32
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -34,9 +34,9 @@ C {lab_pin.sym} 420 -50 0 1 {name=l3 lab=vdd}
 N 420 0 530 0 {lab=vdd}
 C {lab_pin.sym} 530 0 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPCOPY
-L=5
-W=240
-nf=30
+L=6
+W=320
+nf=40
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -49,9 +49,9 @@ C {lab_pin.sym} 420 110 0 1 {name=l7 lab=vdd}
 N 420 160 530 160 {lab=vdd}
 C {lab_pin.sym} 530 160 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPOUTP
-L=5
-W=240
-nf=30
+L=6
+W=320
+nf=40
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -64,9 +64,9 @@ C {lab_pin.sym} 420 270 0 1 {name=l11 lab=vdd}
 N 420 320 530 320 {lab=vdd}
 C {lab_pin.sym} 530 320 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPOUTM
-L=5
-W=240
-nf=30
+L=6
+W=320
+nf=40
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -79,9 +79,9 @@ C {lab_pin.sym} 420 430 0 1 {name=l15 lab=vdd}
 N 420 480 530 480 {lab=vdd}
 C {lab_pin.sym} 530 480 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MPBIAS
-L=5
-W=24
-nf=3
+L=6
+W=32
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -371,8 +371,8 @@ C {lab_pin.sym} 2930 480 0 1 {name=l92 lab=vss}
 T {no group} 3220 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3280 0 0 0 {name=MNBIAS
 L=6
-W=16
-nf=2
+W=8
+nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -820,7 +820,7 @@ C {lab_pin.sym} 3300 4690 0 1 {name=l211 lab=vss}
 N 3300 4640 3410 4640 {lab=vss}
 C {lab_pin.sym} 3410 4640 0 1 {name=l212 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3280 4800 0 0 {name=MPCB
-L=0.45
+L=0.8
 W=1
 nf=1
 mult=1
