@@ -57,7 +57,7 @@ The tool is one Python package. The build installs its command as `build/venv/bi
 | Command | Reads | Writes |
 |---|---|---|
 | `bados lut --devices nfet_01v8 pfet_01v8 --corners tt` | the kit's models | `build/lut/DEVICE_CORNER.npz` (or `--out DIR`) |
-| `bados pelgrom --devices nfet_01v8 pfet_01v8` | the kit's mismatch models | `build/lut/pelgrom.json` (or `--out FILE`) |
+| `bados pelgrom` (all five devices, or `--devices ...`) | the kit's mismatch models | `build/lut/pelgrom.json` (or `--out FILE`) |
 | `bados size BLOCK` | `spec/BLOCK.toml` (or `--spec FILE`), the tables in `build/lut` (or `--lut DIR`) | `build/sizes/BLOCK.toml` (or `--out FILE`) |
 | `bados schematic BLOCK` | `build/sizes/BLOCK.toml` (or `--sizes FILE`) | `BLOCK.sch` and `BLOCK.sym` in `build/xschem` (or `--sch-dir DIR`), `BLOCK.spice` in `build/netlist` (or `--netlist-dir DIR`) |
 | `bados layout CELL` | `build/sizes/CELL.toml` (or `--sizes FILE`) | `build/gds/CELL.gds` (or `--out FILE`) |
@@ -94,11 +94,23 @@ The gm/ID of nfet_g5v0d10v5 falls, rises and falls again with VGS near 16 to 18,
 
 ### Mismatch
 
-`bados pelgrom` runs pairs of like devices in the kit's mismatch models (tt_mm by default) and stores, for each W x L of a grid, the sigma of the pair's delta VT and delta beta. The grid has W from 1 to 512 um in powers of 2 and L of 0.5, 0.7, 1, 1.4, 2, 3, 4, 6, 8 and 10 um, with 200 samples per size, and each instance is drawn as nf = ceil(W / 8) fingers, as the blocks draw it. At 200 samples each grid point carries a sampling error of about 5 %.
+`bados pelgrom` runs pairs of like devices in the kit's mismatch models (tt_mm by default) and stores, for each W x L of a grid, the sigma of the pair's delta VT and delta beta. The grid has W from 1 to 512 um in powers of 2 (the thick-oxide devices also at their least width, 0.42 um) and L of 0.5, 0.7, 1, 1.4, 2, 3, 4, 6, 8 and 10 um, with 200 samples per size, and each instance is drawn as nf = ceil(W / 8) fingers, as the blocks draw it. At 200 samples each grid point carries a sampling error of about 5 %. Each device's entry carries a key of its inputs (the fit's source, the kit's mismatch models, the corner, the grid, samples and seed), so a device is fitted again only when one of them changes.
 
-The sizer reads the grid at each device's own W and L, interpolating log sigma linearly in log W and log L. A candidate size outside the grid is left out, and the sizer says how many it left out. `tests/test_pelgrom.py` holds the grid against direct pair runs: -1.1 % for nfet_01v8 at 1.4 x 0.7 um, -1.6 % at 80 x 6 um (nf 10), and -0.6 % for pfet_01v8 at 320 x 6 um (nf 40).
+The kit varies VT only (its `delvto` terms), so the beta figure is the spread of the current that the same VT draw leaves beyond gm/ID x delta VT. The sizer adds it to the VT term as if it were independent, which overstates the mismatch a little.
 
-The fit also gives one slope per device, A_VT = 4.870 mV um for nfet_01v8 and 8.252 mV um for pfet_01v8. The grid departs from A_VT / sqrt(W L) by up to +55.6 % for nfet_01v8 (at W 1 x L 0.5 um, where the kit adds terms in 1/W and 1/L) and +10.8 % for pfet_01v8 (at W 1 x L 4 um, sampling noise), which is why the sizer reads the grid and not the slope.
+The sizer reads the grid at each device's own W and L, interpolating log sigma linearly in log W and log L. A candidate size outside the grid is left out, and the sizer says how many it left out. `tests/test_pelgrom.py` holds the grid against direct pair runs: -1.1 % for nfet_01v8 at 1.4 x 0.7 um, -1.6 % at 80 x 6 um (nf 10), -0.6 % for pfet_01v8 at 320 x 6 um (nf 40), and -5.4 % for pfet_g5v0d10v5 at 320 x 2 um.
+
+The fit also gives one slope per device, printed with its residual and its largest departure from the grid.
+
+| Device | A_VT (mV um) | Largest departure of the grid from A_VT / sqrt(W L) |
+|---|---|---|
+| nfet_01v8 | 4.913 | +48.8 % at W 1 x L 0.5 um, where the kit adds terms in 1/W and 1/L |
+| pfet_01v8 | 8.315 | +13.5 % at W 512 x L 4 um |
+| nfet_01v8_lvt | 7.626 | +14.3 % at W 256 x L 0.5 um |
+| nfet_g5v0d10v5 | 11.533 | +14.4 % at W 0.42 x L 4 um |
+| pfet_g5v0d10v5 | 16.800 | +16.0 % at W 4 x L 3 um |
+
+Departures of 10 to 16 % are within the sampling error of single grid points. Because the grid is what the sizer reads, a change of the fit's samples can move a size that lies near the mismatch target to its neighbour.
 
 ### Gain
 
