@@ -205,7 +205,7 @@ Capacitance from one family to the other family's gate nets moves the switch edg
 - Each control input therefore has a bus trunk on one half and a trunk beside the axis on the other. A link joins them on the lines above the PMOS driver row, where the generator leaves room for one line per link. Each link spans alike either side of the axis.
 - A net of the axis, other than a rail (vbn, vbnc and vbpc, for example), reaches the current of both families, so a family's tracks and trunks never lie on the line next to one. In a row the family's lines lie nearest the gate bars and the nets of the axis farthest from them, and in the bus the other nets lie between the family trunks and the nets of the axis.
 
-The extracted netlist must hold every capacitance between a net of one family and a gate net of the other below 0.3 fF. The drivers are sized for 40 fF of wiring on each gate net (`wire_ff` in `spec/chargepump.toml`); the extraction of the present layout has 25 to 43 fF. After a change to the layout, you can check both on `build/pex/chargepump.spice` by summing its capacitors by pair of nets. `tests/test_layout.py` holds the geometry to the rules behind this: no track or trunk of one family comes within three pitches of a track or trunk of the other family's gate nets on the same metal or crosses one, no family net lies beside a net of the axis, and each half of a driver row holds one block per family.
+The extracted netlist must hold every capacitance between a net of one family and a gate net of the other below 0.3 fF. The drivers are sized for 40 fF of wiring on each gate net (`wire_ff` in `spec/chargepump.toml`); the extraction of the present layout has 24 to 44 fF. After a change to the layout, you can check both on `build/pex/chargepump.spice` by summing its capacitors by pair of nets. `tests/test_layout.py` holds the geometry to the rules behind this: no track or trunk of one family comes within three pitches of a track or trunk of the other family's gate nets on the same metal or crosses one, no family net lies beside a net of the axis, and each half of a driver row holds one block per family.
 
 ### GDS
 
