@@ -17,7 +17,8 @@ dump node of each output is held at the output's level by a small unity-gain
 buffer and decoupled by about 32 pF, so the cascode drain sees nearly the same
 voltage in both positions of the pair, and no large node is ever switched. The
 cascode gates are decoupled by 2 pF each, and the mirror gates carry their own
-gate capacitance of several picofarads.
+gate capacitance (about 34 pF on the PMOS mirror and 10 pF on the NMOS mirror
+in an operating point of the schematic netlist at tt, run for this datasheet).
 
 The ibias pin is the reference: a PMOS diode under a cascode, from which an
 external sink draws 20 uA. A PMOS copy at ten times the reference current
@@ -42,7 +43,7 @@ Ports
    * - ibias
      - in
      - reference, 20 uA drawn out of the pin by an external sink; the pin
-       sits near 0.41 V at tt
+       sits near 0.43 V at tt
    * - up, upb
      - in
      - UP pulse and its complement: source into outp, sink from outm; each
@@ -84,9 +85,8 @@ first, from the lookup tables at tt and at ss_hot.
   capacitance over 0.25 %, as NMOS capacitors of 8 x 8 um fingers.
 - No device is wider than 1000 um, the widest bin of the kit's models.
 
-The sizes below replace the earlier ones because the tool's lookup tables and
-its mismatch data were refined, and the sizer chose a different pump from the
-new data.
+The sizes below follow from the tool's refined lookup tables and from its
+mismatch data at each device's own size.
 
 .. list-table:: Devices, as sized (design/sizes/chargepump.toml holds them all)
    :header-rows: 1
@@ -97,9 +97,9 @@ new data.
      - L (um)
      - Role
    * - MPREF; MPCOPY, MPOUTP, MPOUTM
-     - 3; 30 each
+     - 4; 40 each
      - 8
-     - 5
+     - 6
      - PMOS reference diode; copy to the NMOS reference, sources
    * - MNREF, MNOUTP, MNOUTM
      - 10 each
@@ -147,14 +147,14 @@ new data.
      - 8
      - dump decoupling
    * - MPBIAS; MNBIAS
-     - 3; 2
+     - 4; 1
      - 8
-     - 5; 6
+     - 6
      - currents of the NMOS and of the PMOS cascode bias
    * - MNCB; MPCB
      - 1 each
      - 1
-     - 1.55; 0.45
+     - 1.55; 0.8
      - NMOS and PMOS cascode bias diodes
 
 Predictions and hand calculations
@@ -174,21 +174,21 @@ the ones that those tests printed.
      - Tool
      - Simulated
    * - I_CP at tt
-     - 20 uA x 30/3 x 10/10 = 200 uA
+     - 20 uA x 40/4 x 10/10 = 200 uA
      - 200 uA
-     - 199.82 and 199.80 uA, source and sink, extracted (run B)
+     - 199.82 and 199.80 uA, source and sink, extracted (run C)
    * - sigma of (I_up - I_dn)/I at one output
-     - 0.171 % with the kit's mismatch constants
-     - 0.166 %
-     - 0.153 % over 30 pump instances at tt_mm on the schematic netlist
+     - 0.156 % with the kit's mismatch constants
+     - 0.156 %
+     - 0.139 % over 30 pump instances at tt_mm on the schematic netlist
    * - NMOS mirror drain, tt / ss_hot at 0.61 V
      -
      - 0.313 / 0.406 V
      - 0.326 / 0.412 V at the operating point of the schematic
    * - PMOS mirror source-drain, tt / ss_hot at 1.01 V
      -
-     - 0.362 / 0.343 V
-     - 0.369 / 0.340 V at the operating point of the schematic
+     - 0.346 / 0.337 V
+     - 0.352 / 0.332 V at the operating point of the schematic
    * - steering-node capacitance
      -
      - 78 fF
@@ -208,88 +208,93 @@ the ones that those tests printed.
 
 The worst headroom margin that the tool predicts is negative: on the PMOS
 side at ss_hot, at the top of the hold range, the worse of the mirror's and
-the cascode's margins above VDSAT is -15 mV (worst_headroom_margin in the
-sizes file). The sign-off rows pass there (see Results after extraction).
+the cascode's margins above VDSAT is -8 mV (pmos_headroom_margin_hot, which is
+the worst_headroom_margin of the sizes file). The NMOS side at ss_hot, at the
+bottom of the range, keeps +3 mV. The sign-off rows pass at both ends (see
+Results after extraction).
 
 The charge of one pulse: at tt with both outputs held at 0.9 V, the sixth
-period (UP 200 ps, DN 100 ps) put 17.67 fC into outp and the fifth (both at
-100 ps) took 2.43 fC out of it, so 100 ps more of UP moved 20.10 fC. The hand
-calculation is I_CP x 100 ps = 20.0 fC at half swing, 0.5 % below (run B, the
+period (UP 200 ps, DN 100 ps) put 17.64 fC into outp and the fifth (both at
+100 ps) took 2.44 fC out of it, so 100 ps more of UP moved 20.08 fC. The hand
+calculation is I_CP x 100 ps = 20.0 fC at half swing, 0.4 % below (run C, the
 middle train at tt).
 
 Results after extraction
 ------------------------
 
-Run B is ``signoff run signoff/sampler.toml`` on the present design, on
-2026-12-20 on 8 cores. It simulates the project's extraction (``bados pex``:
-Magic's coupling capacitance with the fingers of each device merged) and left
-its figures in ``build/signoff/sampler/report.json``.
+Run C is ``make`` on the present design, on 2026-12-20 on 8 cores. Its
+sign-off step (``signoff run signoff/sampler.toml``) simulates the project's
+extraction (``bados pex``: Magic's coupling capacitance with the fingers of
+each device merged) and left its figures in
+``build/signoff/sampler/report.json``.
 
-.. list-table:: cp bench, extracted netlist (run B)
+.. list-table:: cp bench, extracted netlist (run C)
    :header-rows: 1
 
    * - Corner
      - mismatch_pct (DC)
      - pulse_mismatch_pct
-     - worst at (V)
+     - pulse worst at (V)
      - pulse_ua (four)
      - fixed_fc
      - settling_pct
    * - tt
      - 0.12
-     - 0.63
+     - 0.61
      - 1.10, outm
-     - 200.67 to 201.84
-     - -3.19
+     - 200.73 to 201.83
+     - -3.22
      - 0.18
    * - ss_hot
      - 0.43
-     - 1.73
+     - 1.71
      - 0.61, outm
-     - 197.77 to 202.36
-     - -3.49
-     - 0.26
+     - 197.88 to 202.47
+     - -3.46
+     - 0.25
    * - ff_cold
-     - 0.14
-     - 0.43
-     - 0.99, outm
-     - 200.82 to 201.59
-     - -3.15
+     - 0.15
+     - 0.40
+     - 1.19, outp
+     - 200.68 to 201.49
+     - -3.17
      - 0.19
    * - sf
      - 0.11
-     - 0.65
+     - 0.62
      - 1.10, outm
-     - 201.24 to 202.55
-     - -3.39
-     - 0.18
+     - 201.24 to 202.49
+     - -3.41
+     - 0.19
    * - fs
      - 0.14
-     - 0.65
-     - 0.90, outm
-     - 200.34 to 201.65
-     - -3.01
+     - 0.62
+     - 1.10, outm
+     - 200.45 to 201.65
+     - -3.05
      - 0.17
 
-Over 30 mismatch samples at tt, mean + 3 sigma is 0.57 % for the DC mismatch
-and 1.42 % for the pulse mismatch. All four binding rows are met
-(cp_mismatch and cp_pulse_mismatch at most 2 % at every corner,
-cp_mismatch_mc and cp_pulse_mismatch_mc at most 2 % as mean + 3 sigma), and the
-stretch rows cp_mismatch_skewed (1 %) and cp_pulse_current (180 to 220 uA)
-are met. The fault cp_mirror_missized, one finger more on MNOUTP, gives 9.29 to
-9.54 % at the five corners, so spec:cp_mismatch fails as it must.
+Over 30 mismatch samples at tt, mean + 3 sigma is 0.59 % for the DC mismatch
+and 1.26 % for the pulse mismatch. The largest single samples are 0.62 % (DC)
+and 1.05 % (pulse). All four binding rows are met (cp_mismatch and
+cp_pulse_mismatch at most 2 % at every corner, cp_mismatch_mc and
+cp_pulse_mismatch_mc at most 2 % as mean + 3 sigma), and the stretch rows
+cp_mismatch_skewed (1 %) and cp_pulse_current (180 to 220 uA) are met. The
+fault cp_mirror_missized, one finger more on MNOUTP, gives 9.29 to 9.46 % at
+the five corners, so spec:cp_mismatch fails as it must.
 
 At ss_hot the worst DC and pulse figures lie at the bottom of the hold range
 (0.61 V), on the NMOS side. At the top of the range (1.01 V), where the tool
-predicts the negative PMOS margin, run B measured 0.24 % of DC mismatch and at
-most 0.77 % of pulse mismatch.
+predicts the negative PMOS margin, run C measured 0.17 % of DC mismatch and at
+most 0.48 % of pulse mismatch.
 
-The pulse currents lie 0.4 to 1.6 % above the DC current at the middle of the
-hold range, except the two sinks at ss_hot at the bottom of the range, which
-lie 0.5 and 0.7 % below it. The fixed charge is -3.0 to -3.5 fC per period,
-the same in every period, so it shifts the loop's lock point and is removed
-by calibration. The settling figure is the change of the charge per period
-from the third period to the sixth, whose widths are equal.
+The pulse currents in the table lie 0.4 to 1.5 % above the DC current at the
+middle of the hold range, except the two sinks at ss_hot at the bottom of the
+range, which lie 0.5 and 0.7 % below it. The fixed charge, taken at the
+level where it is largest, is -3.05 to -3.46 fC per period. It is the same in
+every period, so it shifts the loop's lock point and is removed by
+calibration. The settling figure is the change of the charge per period from
+the third period to the sixth, whose widths are equal.
 
 The dump buffers hold each dump node within 18 mV of its output over the
 hold range at every corner (the operating points at the start of the cp
@@ -302,14 +307,14 @@ a step of 0.63 mV that decays over many periods.
 Layout
 ------
 
-The cell is 260.2 x 145.7 um (37,898 um2). The floorplan is mirror-symmetric
+The cell is 295.5 x 125.4 um (37,061 um2). The floorplan is mirror-symmetric
 about a vertical axis, with the outp side on the left. The matched mirror
 groups are common-centroid with every device centred on its group's centre,
 the output trunks lie between a vdd and a vss trunk, and the routing of the
 UP and DN families is kept apart (see the README, Layout technology).
-Extraction adds 3,559 fF of wiring in all, 35.4 fF on each output.
+Extraction adds 3,939 fF of wiring in all, 36.2 fF on each output.
 
-.. list-table:: Extracted coupling to each output, fF (run B's netlist)
+.. list-table:: Extracted coupling to each output, fF (run C's netlist)
    :header-rows: 1
 
    * - Net

@@ -147,16 +147,16 @@ the fixes.
      - high
      - Mirrors and cascodes always on, each current steered between its
        output and a dump node, bias nodes decoupled.
-     - The pulse part of the cp bench: pulse_ua 197.8 to 202.6 uA and
-       pulse_mismatch_pct at most 1.73 % over the corners after extraction
-       (run B of :doc:`chargepump`).
+     - The pulse part of the cp bench: pulse_ua 197.9 to 202.5 uA and
+       pulse_mismatch_pct at most 1.71 % over the corners after extraction
+       (run C of :doc:`chargepump`).
    * - R12
      - An opposite-type steering partner has 0.81 V of gate drive with
        0.81 V of back bias at ss_hot.
      - high
      - Each current is steered by a pair of one type on the pulse and its
        complement, whose local drivers make before they break.
-     - The cp bench at ss_hot: 1.73 % (run B).
+     - The cp bench at ss_hot: 1.71 % (run C).
    * - R13
      - A dump node at a fixed vcm made the cascode drain step on every edge,
        up to 19 % of pulse mismatch at the top of the hold range.
@@ -165,7 +165,7 @@ the fixes.
        its own and decoupled by about 32 pF; the NMOS cascode is sized for
        headroom at ss_hot.
      - The cp bench at the bottom, middle and top of the hold range at every
-       corner (run B).
+       corner (run C).
    * - R14
      - The pulse figure moved with the time step.
      - medium
@@ -177,7 +177,7 @@ the fixes.
      - medium
      - Three trains of six periods, UP and DN pulsing together, the first two
        periods dropped, on the merged extraction (P6).
-     - Run B's spec stage took 278 s on 8 cores, and its fault stage 113 s;
+     - Run C's spec stage took 237 s on 8 cores, and its fault stage 87 s;
        ``.ci/run`` prints the sign-off stage time.
    * - R16
      - MNOUTP's and MNREF's centroids sat about 2 um either side of the NMOS
@@ -218,7 +218,7 @@ Findings from the charge pump work
      - low
      - Gone with the steered pump, which has no clamp: every current flows
        into its output or its dump node.
-     - leak_ua of the cp bench, 0.0003 uA at ss_hot (run B of
+     - leak_ua of the cp bench, 0.0003 uA at ss_hot (run C of
        :doc:`chargepump`).
    * - P3
      - The PMOS cascode bias takes its current from the NMOS mirror, which is
@@ -229,7 +229,7 @@ Findings from the charge pump work
      - A start-up detector pulls vbpc down while vbn is low.
      - ``tests/test_chargepump_prediction.py`` ramps the supply from 0 V at
        tt, ss and ff and finds the bias at its operating point; the 30
-       samples of run B all measure.
+       samples of run C all measure.
    * - P4
      - At ss_hot the sink of the PMOS cascode bias, an NMOS mirror finger
        whose drain is vbpc, sits at about 0.15 V, under its VDSAT, and carries
@@ -237,7 +237,7 @@ Findings from the charge pump work
        than predicted.
      - medium
      - The tool reads that sink's current at its own drain voltage and sizes
-       its finger count with the diode (two fingers).
+       its finger count with the diode (one finger).
      - The hot-corner operating-point test of
        ``tests/test_chargepump_prediction.py``, within 40 mV.
    * - P5
@@ -248,12 +248,12 @@ Findings from the charge pump work
      - high
      - The layout keeps the two families' routing apart, below 0.07 fF
        between them.
-     - The family tests of ``tests/test_layout.py``; run B's pulse mismatch.
+     - The family tests of ``tests/test_layout.py``; run C's pulse mismatch.
    * - P6
      - With one device per finger the extracted pump of an earlier layout
-       had 516 devices (the present layout has 598 fingers), and a cp run
-       with its three pulse trains took about 15 CPU-minutes, far past the
-       CI budget for 40 runs.
+       had 516 devices (the present layout has 598 channels, dummies
+       included), and a cp run with its three pulse trains took about
+       15 CPU-minutes, far past the CI budget for 40 runs.
      - medium
      - ``bados pex`` merges the parallel fingers of each device, as the
        schematic writes them (nf, whole width), and keeps every capacitor;

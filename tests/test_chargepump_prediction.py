@@ -22,8 +22,8 @@ def test_pump_current_hand_calculation():
     sizes = read_sizes(SIZES)
     fingers = {device.name: device.fingers for device in sizes.devices}
     print("I_CP = 20 uA x MPCOPY/MPREF x MNOUTP/MNREF")
-    assert (fingers["MPCOPY"], fingers["MPREF"], fingers["MNOUTP"], fingers["MNREF"]) == (30, 3, 10, 10)
-    hand = 20.0 * 30 / 3 * 10 / 10
+    assert (fingers["MPCOPY"], fingers["MPREF"], fingers["MNOUTP"], fingers["MNREF"]) == (40, 4, 10, 10)
+    hand = 20.0 * 40 / 4 * 10 / 10
     assert hand == 200.0
     assert sizes.prediction["i_cp_ua"] == pytest.approx(hand, rel=0.01)
 

@@ -104,11 +104,15 @@ def stub_run(tree, *arguments):
     return steps
 
 
-def test_built_tree_runs_only_the_table_step(tmp_path):
+def test_built_tree_runs_only_the_table_and_fit_steps(tmp_path):
+    # make -n takes the forced fit as changed, so the later steps show up with it as their only reason;
+    # the stand-in runs below show that a real make stops after the fit
     tree = built_tree(tmp_path)
     reasons, steps = dry_run(tree, "views", "pelgrom")
-    assert steps == ["lut"]
-    assert reasons == {TABLES[0]: {"FORCE"}}
+    assert steps[:2] == ["lut", "pelgrom"]
+    assert reasons[TABLES[0]] == {"FORCE"} and reasons[FIT] == {"FORCE"}
+    assert reasons[SIZES] == {FIT}
+    assert all(not reasons.get(target, set()) - {SIZES, GDS} for target in (SCHEMATIC[0], GDS, PEX))
 
 
 def test_files_module_remakes_sizes_and_later(tmp_path):
@@ -135,9 +139,11 @@ def test_schematic_writer_leaves_tables(tmp_path):
     tree = built_tree(tmp_path)
     touch(tree, "bados/xschem.py")
     reasons, steps = dry_run(tree, "views", "pelgrom")
-    assert steps == ["lut", "schematic"]
-    assert reasons[TABLES[0]] == {"FORCE"}
-    assert reasons[SCHEMATIC[0]] == {"bados/xschem.py"}
+    assert "schematic" in steps
+    assert reasons[TABLES[0]] == {"FORCE"} and reasons[FIT] == {"FORCE"}
+    assert reasons[SIZES] == {FIT}
+    assert reasons[SCHEMATIC[0]] == {"bados/xschem.py", SIZES}
+    assert "bados/xschem.py" not in reasons[SIZES] | reasons[GDS] | reasons[PEX]
 
 
 def test_table_code_reaches_views_through_sizes(tmp_path):
@@ -163,10 +169,10 @@ def test_table_step_runs_on_tables_newer_than_sources(tmp_path):
 @pytest.mark.parametrize("jobs", ["-j1", "-j4"])
 def test_untouched_tables_rebuild_nothing(tmp_path, jobs):
     tree = built_tree(tmp_path)
-    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut"]
+    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "pelgrom"]
     touch(tree, "bados/xschem.py")
-    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "schematic"]
-    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut"]
+    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "pelgrom", "schematic"]
+    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "pelgrom"]
 
 
 def test_changed_pins_reinstall(tmp_path):

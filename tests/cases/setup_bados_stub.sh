@@ -1,7 +1,7 @@
 #!/bin/sh
 # Stand-in for bados in the Makefile's rebuild tests
-# It logs each command and touches the files that the command writes. Its lut
-# writes nothing, as bados lut does when every table is up to date.
+# It logs each command and touches the files that the command writes. Its lut and
+# pelgrom write nothing, as bados lut and bados pelgrom do when all is up to date.
 echo "$*" >> "$BADOS_LOG"
 command=$1
 block=$2
@@ -18,8 +18,8 @@ while [ $# -gt 0 ]; do
     shift
 done
 case $command in
-    lut) ;;
-    pelgrom|size|layout|pex) mkdir -p "$(dirname "$out")" && touch "$out" ;;
+    lut|pelgrom) ;;
+    size|layout|pex) mkdir -p "$(dirname "$out")" && touch "$out" ;;
     schematic)
         mkdir -p "$sch_dir" "$netlist_dir"
         touch "$sch_dir/$block.sch" "$sch_dir/$block.sym" "$netlist_dir/$block.spice" ;;
