@@ -25,7 +25,7 @@ On a fresh machine with the tools above, you set up, test and build the project 
     make test
     make
 
-`make test` creates the virtual environment `build/venv`, sweeps the lookup tables and fits the mismatch coefficients that the tests read, and runs the unit tests with one line for each test and its seconds. `make` then sizes the charge pump, writes its schematic, netlist and layout, extracts the layout, and runs the sign-off. Its last line is the sign-off's verdict, which today is `SIGNOFF OPEN`, with the open items listed in `signoff/pending`. On a machine with two cores, `make test` took 13 minutes from a fresh clone and `make` 17 minutes after it (`.ci/run` on a clean clone, 2026-12-20). Everything they build goes under `build/`.
+`make test` creates the virtual environment `build/venv`, sweeps the lookup tables and fits the mismatch coefficients that the tests read, and runs the unit tests with one line for each test and its seconds. `make` then sizes the charge pump, writes its schematic, netlist and layout, extracts the layout, and runs the sign-off. Its last line is the sign-off's verdict, which today is `SIGNOFF OPEN`, with the open items listed in `signoff/pending`. On a machine with two cores, `make test` took 17 minutes from a fresh clone (4 of them for the 25 tables and 2 for the mismatch fits) and `make` 18 minutes after it (`.ci/run` on a clean clone, 2026-12-20). Everything they build goes under `build/`.
 
 The virtual environment holds the packages of `PACKAGES` and links the package to this tree, as an editable install does, so `build/venv/bin/bados` runs the tree's source from any folder. pip runs again only when `PACKAGES` changes. Set `BASE_PYTHON` to choose the interpreter that the environment is made from (the default is `python3`). Every step runs the environment's Python with `PYTHONPATH` set to the Makefile's folder, so a copy of the tree always runs its own source.
 
