@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from collections import Counter
 from pathlib import Path
 
 from bados.errors import BadosError
@@ -40,6 +41,8 @@ quit -noprompt
 
 SUFFIXES = (("meg", 1e6), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
 AREA_KEYS = ("ad", "as", "pd", "ps")
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_KEYS = ("w", "l", "m")
 
 
 def number(text, where):
@@ -100,6 +103,39 @@ def merge_device(line, where):
     return " ".join(fields[:6] + [f"{key}={value}" for key, value in merged.items()])
 
 
+def is_mim(line):
+    return any(field.lower() == MIM_MODEL for field in line.split()[1:])
+
+
+def read_mim(line, where):
+    """A MIM line as (name, top, bottom, w, l, plates); Magic writes no nf and M only for parallel plates"""
+    fields = line.split()
+    if len(fields) < 4 or fields[3].lower() != MIM_MODEL:
+        raise BadosError(f"{where}: MIM line is not 'name top bottom {MIM_MODEL} w=.. l=..': {line!r}")
+    params = {}
+    for field in fields[4:]:
+        key, separator, value = field.partition("=")
+        if not separator or not value:
+            raise BadosError(f"{where}: parameter {field!r} is not key=value")
+        key = key.lower()
+        if key not in MIM_KEYS:
+            raise BadosError(f"{where}: MIM {fields[0]} has {key}, which a MIM does not take")
+        if key in params:
+            raise BadosError(f"{where}: MIM {fields[0]} gives {key} twice")
+        params[key] = value
+    sides = []
+    for key in ("w", "l"):
+        if key not in params:
+            raise BadosError(f"{where}: MIM {fields[0]} has no {key}")
+        sides.append(number(params[key], where))
+        if sides[-1] <= 0:
+            raise BadosError(f"{where}: MIM {fields[0]} has {key} = {params[key]}, not a positive side")
+    plates = number(params.get("m", "1"), where)
+    if plates < 1 or abs(plates - round(plates)) > 1e-9:
+        raise BadosError(f"{where}: MIM {fields[0]} has M = {plates:g}, not a whole count")
+    return fields[0], fields[1], fields[2], sides[0], sides[1], int(round(plates))
+
+
 def convert(text, cell, ports, source):
     """The merged netlist of Magic, with nf in place of M and the ports in the schematic's order"""
     lines = join_lines(text)
@@ -125,7 +161,10 @@ def convert(text, cell, ports, source):
         if not line.strip() or line.startswith("*"):
             continue
         kind = line[0].upper()
-        if kind == "X":
+        if kind == "X" and is_mim(line):
+            read_mim(line, where)
+            body.append(line)
+        elif kind == "X":
             body.append(merge_device(line, where))
             devices += 1
         elif kind == "C":
@@ -143,6 +182,66 @@ def convert(text, cell, ports, source):
     capacitors.sort()
     body += [f"C{index} {first} {second} {text}" for index, (first, second, _, text) in enumerate(capacitors)]
     return [f".subckt {cell} {' '.join(ports)}"] + body + [".ends"], devices
+
+
+def net_names(lines):
+    """Nets of a converted netlist: all of them, and those that reach a MOS device"""
+    nets, device_nets = set(), set()
+    for line in lines:
+        fields = line.split()
+        if line.lower().startswith(".subckt"):
+            nets.update(fields[2:])
+        elif line.startswith("X") and is_mim(line):
+            nets.update(fields[1:3])
+        elif line.startswith("X"):
+            nets.update(fields[1:5])
+            device_nets.update(fields[1:5])
+        elif line.startswith("C"):
+            nets.update(fields[1:3])
+    return nets, device_nets
+
+
+def check_capacitors(lines, sizes, source):
+    """The MIM plates of a converted netlist against the sizes file's capacitors; returns them as read_mim reads them.
+
+    Plates are summed by nets and sides, because Magic writes parallel plates as lines of their own or
+    as one line with M. A net the layout leaves without a label has a name of Magic's making, so a net
+    named on one side only matches any other such net. The kit's MIM model is symmetric in w and l, so
+    a plate turned by 90 degrees matches its entry.
+    """
+    extracted, extracted_device_nets = net_names(lines)
+    device_nets = {net for device in sizes.devices for net in (device.drain, device.gate, device.source, device.body)}
+    named = set(sizes.ports) | device_nets
+    named |= {net for capacitor in sizes.capacitors for net in (capacitor.top, capacitor.bottom)}
+    shared = extracted & named
+
+    def key(top, bottom, width, length):
+        nets = tuple(net if net in shared else "" for net in (top, bottom))
+        return nets + tuple(sorted((round(width * 1000), round(length * 1000))))
+
+    mims = [read_mim(line, source) for line in lines if line.startswith("X") and is_mim(line)]
+    found, expected = Counter(), Counter()
+    for _, top, bottom, width, length, plates in mims:
+        found[key(top, bottom, width, length)] += plates
+    for capacitor in sizes.capacitors:
+        expected[key(capacitor.top, capacitor.bottom, capacitor.width, capacitor.length)] += capacitor.count
+
+    problems = []
+    for top, bottom, first, second in sorted(set(found) | set(expected)):
+        counts = found[top, bottom, first, second], expected[top, bottom, first, second]
+        if counts[0] != counts[1]:
+            nets = f"{top or '(unnamed)'} to {bottom or '(unnamed)'}"
+            problems.append(f"{first / 1000:g} x {second / 1000:g} um plates from {nets}: "
+                            f"{counts[0]} in the layout, {counts[1]} in the sizes file")
+
+    # find a plate whose label is right but which sits apart from the devices of its net
+    for name, top, bottom, *_ in mims:
+        for net in (top, bottom):
+            if net in shared and net in device_nets and net not in extracted_device_nets:
+                problems.append(f"{name} has a plate on {net}, which reaches no MOS device in the layout")
+    if problems:
+        raise BadosError(f"{source}: the MIM capacitors differ from the sizes file:\n  " + "\n  ".join(problems))
+    return mims
 
 
 def extract(cell, gds, out, sizes_path):
@@ -178,13 +277,18 @@ def extract(cell, gds, out, sizes_path):
         if not merged.is_file():
             raise BadosError(f"Magic wrote no netlist for {cell}")
         lines, devices = convert(merged.read_text(errors="replace"), cell, sizes.ports, merged.name)
-        fingers = sum(int(re.search(r"\bnf=(\d+)", line).group(1)) for line in lines if line.startswith("X"))
+        mims = check_capacitors(lines, sizes, merged.name)
+        fingers = sum(int(re.search(r"\bnf=(\d+)", line).group(1)) for line in lines
+                      if line.startswith("X") and not is_mim(line))
 
     out.parent.mkdir(parents=True, exist_ok=True)
     header = [f"* {cell}: generated by `bados pex {cell}` from {gds}; do not edit.",
               "* Magic's extraction with the parallel fingers of each device merged."]
     out.write_text("\n".join(header + lines) + "\n")
-    print(f"bados pex: wrote {out} ({devices} devices from {fingers} fingers)")
+    counts = f"{devices} devices from {fingers} fingers"
+    if mims:
+        counts += f", {len(mims)} MIM lines of {sum(mim[5] for mim in mims)} plates"
+    print(f"bados pex: wrote {out} ({counts})")
     return out
 
 
@@ -192,7 +296,8 @@ def add_parser(subparsers):
     parser = subparsers.add_parser("pex", help="extract a cell's layout with Magic, merging parallel fingers")
     parser.add_argument("cell", help="cell name, as in [cell] name of the sizes file")
     parser.add_argument("--gds", help="layout to extract (default build/gds/CELL.gds)")
-    parser.add_argument("--sizes", help="sizes file that gives the port order (default build/sizes/CELL.toml)")
+    parser.add_argument("--sizes", help="sizes file that gives the port order and the MIM capacitors "
+                        "(default build/sizes/CELL.toml)")
     parser.add_argument("--out", help="netlist to write (default build/pex/CELL.spice)")
     parser.set_defaults(func=run)
 

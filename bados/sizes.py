@@ -17,6 +17,16 @@ DEVICE_KINDS = {
 }
 OPTIONAL_TEXT = ("group", "role")
 
+CAPACITOR_FIELDS = ("name", "model", "top", "bottom", "width", "length", "count", "group", "role")
+CAPACITOR_KINDS = {
+    "name": "text", "model": "text", "top": "text", "bottom": "text",
+    "width": "positive", "length": "positive", "count": "count",
+}
+CAPACITOR_MODELS = ("cap_mim_m3_1",)
+# plate sides, um, that the MIM template draws
+PLATE_MIN = 2.0
+PLATE_MAX = 30.0
+
 
 @dataclass
 class Device:
@@ -42,11 +52,29 @@ class Device:
 
 
 @dataclass
+class Capacitor:
+    name: str
+    model: str
+    top: str
+    bottom: str
+    width: float
+    length: float
+    count: int
+    group: str = ""
+    role: str = ""
+
+    @property
+    def area(self):
+        return self.count * self.width * self.length
+
+
+@dataclass
 class Sizes:
     name: str
     ports: list
     devices: list
     prediction: dict = field(default_factory=dict)
+    capacitors: list = field(default_factory=list)
 
     def device(self, name):
         for device in self.devices:
@@ -54,13 +82,19 @@ class Sizes:
                 return device
         raise BadosError(f"cell {self.name} has no device {name}")
 
+    def capacitor(self, name):
+        for capacitor in self.capacitors:
+            if capacitor.name == name:
+                return capacitor
+        raise BadosError(f"cell {self.name} has no capacitor {name}")
+
 
 def read_sizes(path):
     path = Path(path)
     data = read_toml(path, "sizes file", "run bados size")
     where = f"sizes file {path}"
 
-    unknown = sorted(set(data) - {"cell", "device", "prediction"})
+    unknown = sorted(set(data) - {"cell", "device", "capacitor", "prediction"})
     if unknown:
         raise BadosError(f"{where} has unknown tables {', '.join(unknown)}")
     cell = data.get("cell")
@@ -76,7 +110,14 @@ def read_sizes(path):
     if not isinstance(entries, list) or not entries:
         raise BadosError(f"{where} has no [[device]] entries")
     devices = [read_device(where, number, entry) for number, entry in enumerate(entries, start=1)]
-    names = [device.name for device in devices]
+
+    entries = data.get("capacitor", [])
+    if not isinstance(entries, list):
+        raise BadosError(f"{where}: capacitors must be [[capacitor]] entries")
+    capacitors = [read_capacitor(where, number, entry) for number, entry in enumerate(entries, start=1)]
+
+    # devices and capacitors share one set of instance names
+    names = [device.name for device in devices] + [capacitor.name for capacitor in capacitors]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise BadosError(f"{where} names a device twice: {', '.join(twice)}")
@@ -87,18 +128,18 @@ def read_sizes(path):
     for key, value in prediction.items():
         if not valid("number", value):
             raise BadosError(f"{where}: [prediction] {key} = {value!r} must be {KINDS['number']}")
-    return Sizes(cell["name"], list(cell["ports"]), devices, dict(prediction))
+    return Sizes(cell["name"], list(cell["ports"]), devices, dict(prediction), capacitors)
 
 
-def read_device(where, number, entry):
-    """One [[device]] entry, each field checked for presence and kind"""
+def check_entry(where, what, number, entry, fields, kinds):
+    """Presence and kind of each field of one entry; returns its label for messages"""
     if not isinstance(entry, dict):
-        raise BadosError(f"{where}: device entry {number} must be a table")
-    label = f"device {entry.get('name', number)!s}"
-    unknown = sorted(set(entry) - set(DEVICE_FIELDS))
+        raise BadosError(f"{where}: {what} entry {number} must be a table")
+    label = f"{what} {entry.get('name', number)!s}"
+    unknown = sorted(set(entry) - set(fields))
     if unknown:
         raise BadosError(f"{where}: {label} has unknown keys {', '.join(unknown)}")
-    for key, kind in DEVICE_KINDS.items():
+    for key, kind in kinds.items():
         if key not in entry:
             raise BadosError(f"{where}: {label} lacks {key} ({KINDS[kind]})")
         if not valid(kind, entry[key]):
@@ -106,7 +147,28 @@ def read_device(where, number, entry):
     for key in OPTIONAL_TEXT:
         if not isinstance(entry.get(key, ""), str):
             raise BadosError(f"{where}: {label} has {key} = {entry[key]!r}, which must be a text string")
+    return label
+
+
+def read_device(where, number, entry):
+    """One [[device]] entry, each field checked for presence and kind"""
+    check_entry(where, "device", number, entry, DEVICE_FIELDS, DEVICE_KINDS)
     return Device(**{key: entry[key] for key in DEVICE_FIELDS if key in entry})
+
+
+def read_capacitor(where, number, entry):
+    """One [[capacitor]] entry: the checks of a device, a known model and plate sides the template draws"""
+    label = check_entry(where, "capacitor", number, entry, CAPACITOR_FIELDS, CAPACITOR_KINDS)
+    if entry["model"] not in CAPACITOR_MODELS:
+        raise BadosError(f"{where}: {label} has model = {entry['model']!r}, which must be one of "
+                         f"{', '.join(CAPACITOR_MODELS)}")
+    for key in ("width", "length"):
+        if not PLATE_MIN <= entry[key] <= PLATE_MAX:
+            raise BadosError(f"{where}: {label} has {key} = {entry[key]!r}, which must be "
+                             f"{PLATE_MIN:g} to {PLATE_MAX:g} um")
+    if entry["top"] == entry["bottom"]:
+        raise BadosError(f"{where}: {label} has both plates on net {entry['top']}")
+    return Capacitor(**{key: entry[key] for key in CAPACITOR_FIELDS if key in entry})
 
 
 def format_value(value):
@@ -131,6 +193,11 @@ def write_sizes(path, sizes, header):
         lines.append("[[device]]")
         for key in DEVICE_FIELDS:
             lines.append(f"{key} = {format_value(getattr(device, key))}")
+        lines.append("")
+    for capacitor in sizes.capacitors:
+        lines.append("[[capacitor]]")
+        for key in CAPACITOR_FIELDS:
+            lines.append(f"{key} = {format_value(getattr(capacitor, key))}")
         lines.append("")
     if sizes.prediction:
         lines.append("[prediction]")

@@ -19,6 +19,11 @@ TERMINALS = ("drain", "gate", "source", "body")
 SYMBOL_PINS = {"drain": "D", "gate": "G", "source": "S", "body": "B"}
 SYMBOL_ATTRIBUTES = ("W", "L", "nf", "mult", "model", "spiceprefix")
 
+# Magic writes a MIM as top plate then bottom plate, and the kit's subckt takes them as c0 then c1
+PLATES = ("top", "bottom")
+PLATE_PINS = {"top": "c0", "bottom": "c1"}
+CAPACITOR_ATTRIBUTES = ("W", "L", "MF", "model", "spiceprefix")
+
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
 # drawing grid, in xschem units
@@ -55,6 +60,8 @@ def run(args):
 
     kit = kit_root()
     symbols = {model: read_symbol(kit, model) for model in sorted({device.model for device in cell.devices})}
+    for model in sorted({capacitor.model for capacitor in cell.capacitors}):
+        symbols[model] = read_symbol(kit, model, PLATE_PINS.values(), CAPACITOR_ATTRIBUTES)
 
     sch_dir = Path(args.sch_dir)
     sch_dir.mkdir(parents=True, exist_ok=True)
@@ -66,7 +73,8 @@ def run(args):
 
     netlist_path = make_netlist(schematic_path, Path(args.netlist_dir), kit)
     check_netlist(netlist_path, cell)
-    print(f"bados schematic: wrote {netlist_path} ({len(cell.devices)} devices)")
+    counts = f"{len(cell.devices)} devices" + (f", {len(cell.capacitors)} capacitors" if cell.capacitors else "")
+    print(f"bados schematic: wrote {netlist_path} ({counts})")
 
 
 # Sizes file
@@ -92,9 +100,17 @@ def read_sizes(path):
                 raise BadosError(f"{where}: {device.name} {key} {value!r} is not a plain name")
         if not isinstance(device.group, str) or (device.group and not NAME_PATTERN.match(device.group)):
             raise BadosError(f"{where}: {device.name} group {device.group!r} is neither empty nor a plain name")
+    for capacitor in cell.capacitors:
+        for key in ("name", "model") + PLATES:
+            value = getattr(capacitor, key)
+            if not NAME_PATTERN.match(value):
+                raise BadosError(f"{where}: {capacitor.name} {key} {value!r} is not a plain name")
+        if capacitor.group and not NAME_PATTERN.match(capacitor.group):
+            raise BadosError(f"{where}: {capacitor.name} group {capacitor.group!r} is neither empty nor a plain name")
 
-    # every port must reach a device
+    # every port must reach a device or a capacitor
     nets = {getattr(device, terminal) for device in cell.devices for terminal in TERMINALS}
+    nets |= {getattr(capacitor, plate) for capacitor in cell.capacitors for plate in PLATES}
     for port in cell.ports:
         if port not in nets:
             raise BadosError(f"{where}: port {port} connects to no device")
@@ -117,7 +133,7 @@ def kit_root():
     return Path(root)
 
 
-def read_symbol(kit, model):
+def read_symbol(kit, model, pin_names=SYMBOL_PINS.values(), needed=SYMBOL_ATTRIBUTES):
     path = kit / KIT_SYMBOLS / f"{model}.sym"
     if not path.is_file():
         raise BadosError(f"model {model} has no xschem symbol in the kit ({path} not found)")
@@ -129,7 +145,7 @@ def read_symbol(kit, model):
         fields = dict(re.findall(r"(\w+)=(\S+)", match.group(5)))
         x1, y1, x2, y2 = (float(match.group(i)) for i in range(1, 5))
         pins[fields.get("name")] = ((x1 + x2) / 2, (y1 + y2) / 2)
-    for pin in SYMBOL_PINS.values():
+    for pin in pin_names:
         if pin not in pins:
             raise BadosError(f"{path}: symbol has no pin {pin}")
 
@@ -140,7 +156,7 @@ def read_symbol(kit, model):
         raise BadosError(f"{path}: symbol has no template")
     template = block.group(1)[start + len("template="):].lstrip('"')
     attributes = dict(re.findall(r"(?:^|\s)(\w+)=([^\s\"\\]+)", template))
-    for attribute in SYMBOL_ATTRIBUTES:
+    for attribute in needed:
         if attribute not in attributes:
             raise BadosError(f"{path}: symbol template has no {attribute}")
     return {"name": f"sky130_fd_pr/{model}.sym", "pins": pins, "spiceprefix": attributes["spiceprefix"]}
@@ -149,7 +165,7 @@ def read_symbol(kit, model):
 # Schematic
 
 def port_direction(port, devices):
-    """ipin, opin or iopin for a port, from the terminals it reaches."""
+    """ipin, opin or iopin for a port, from the MOS terminals it reaches; capacitor plates do not count."""
     terminals = {(device.model, terminal) for device in devices for terminal in TERMINALS
                  if getattr(device, terminal) == port}
     kinds = {terminal for _, terminal in terminals}
@@ -208,13 +224,30 @@ def schematic_text(cell, symbols):
         lines.append(f"C {{{kind}.sym}} 0 {index * PORT_PITCH} 0 0 "
                      f"{{name=p{index + 1} lab={port} sim_pinnumber={index + 1}}}")
 
-    # devices, one column per group
-    for column, (group, devices) in enumerate(columns(cell.devices)):
+    # devices and capacitors, one column per group
+    for column, (group, devices) in enumerate(columns(cell.devices + cell.capacitors)):
         x = COLUMN_LEFT + column * COLUMN_PITCH
         lines.append(f"T {{{group}}} {x - 60} -80 0 0 0.4 0.4 {{}}")
         for row, device in enumerate(devices):
             y = row * ROW_PITCH
             symbol = symbols[device.model]
+            if isinstance(device, sizes.Capacitor):
+                lines.append(f"C {{{symbol['name']}}} {x} {y} 0 0 {{name={device.name}")
+                lines.append(f"W={format_number(device.width)}")
+                lines.append(f"L={format_number(device.length)}")
+                lines.append(f"MF={device.count}")
+                lines.append(f"model={device.model}")
+                lines.append(f"spiceprefix={symbol['spiceprefix']}")
+                lines.append("}")
+                for plate in PLATES:
+                    net = getattr(device, plate)
+                    pin_x, pin_y = symbol["pins"][PLATE_PINS[plate]]
+                    pin_x += x
+                    pin_y += y
+                    end_y = pin_y - LEAD if pin_y < y else pin_y + LEAD
+                    wire(pin_x, pin_y, pin_x, end_y, net)
+                    label(pin_x, end_y, net, 1)
+                continue
             lines.append(f"C {{{symbol['name']}}} {x} {y} 0 0 {{name={device.name}")
             lines.append(f"L={format_number(device.length)}")
             lines.append(f"W={format_number(device.width)}")
@@ -447,6 +480,25 @@ def check_netlist(path, cell):
         for key in ("mult", "m"):
             if key in instance["parameters"] and parameter_number(path, instance, key) != 1:
                 problems.append(f"{name} {key}={instance['parameters'][key]}, expected 1")
+    for capacitor in cell.capacitors:
+        name = "X" + capacitor.name
+        expected_names.add(name)
+        instance = found.get(name)
+        if instance is None:
+            problems.append(f"{name} is missing")
+            continue
+        nets = [getattr(capacitor, plate) for plate in PLATES]
+        if instance["nets"] != nets:
+            problems.append(f"{name} nets {' '.join(instance['nets'])}, expected {' '.join(nets)}")
+        if instance["model"] != MODEL_PREFIX + capacitor.model:
+            problems.append(f"{name} model {instance['model']}, expected {MODEL_PREFIX + capacitor.model}")
+        for key, value in (("l", capacitor.length), ("w", capacitor.width), ("mf", capacitor.count)):
+            number = parameter_number(path, instance, key)
+            if abs(number - value) > TOLERANCE * max(1.0, abs(value)):
+                problems.append(f"{name} {key.upper()}={format_number(number)}, expected {format_number(value)}")
+        for key in ("mult", "m"):
+            if key in instance["parameters"] and parameter_number(path, instance, key) != capacitor.count:
+                problems.append(f"{name} {key}={instance['parameters'][key]}, expected {capacitor.count}")
     for name in found:
         if name not in expected_names:
             problems.append(f"{name} is not in the sizes file")

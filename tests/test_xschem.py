@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from bados import xschem
+from bados import sizes, xschem
 from bados.errors import BadosError
 from bados.sizes import Device
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "xschem_small.toml"
 PORTS = ["vss", "out", "vdd", "inp", "bias"]
@@ -268,3 +269,225 @@ def test_port_direction(port, kind):
 
 def test_tools_present():
     assert shutil.which("xschem"), "xschem is needed by bados schematic"
+
+
+# Thick devices and MIM capacitors
+
+CALAMP = CASES / "xschem_calamp_small.toml"
+CALAMP_PORTS = ["vss", "out", "vddh", "inm", "inp", "tail"]
+
+
+def instances(path):
+    """Instance lines of a netlist as {name: nets, model, parameters, line}"""
+    found = {}
+    for line in netlist_lines(path):
+        if line.startswith("X"):
+            words = line.split()
+            model = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            parameters = dict(re.findall(r"(\w+)=(\S+)", line))
+            found[words[0]] = {"nets": words[1:model], "model": words[model], "parameters": parameters, "line": line}
+    return found
+
+
+def calamp_variant(tmp_path, old, new, name="calamp_variant.toml"):
+    text = CALAMP.read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.fixture(scope="module")
+def calamp_netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("calamp")
+    print("netlisting the thick pair with two MIM capacitors")
+    return run_schematic(CALAMP, folder, "calamp_small")
+
+
+def test_calamp_ports_and_their_kinds(calamp_netlist):
+    lines = netlist_lines(calamp_netlist)
+    assert [line for line in lines if line.lower().startswith(".subckt")] == \
+        [".subckt calamp_small " + " ".join(CALAMP_PORTS)]
+    print("out keeps its output symbol with a plate on it")
+    assert [line for line in lines if line.startswith("*.PININFO")] == \
+        ["*.PININFO vss:B out:O vddh:B inm:I inp:I tail:B"]
+
+
+def test_thick_devices_have_model_and_size(calamp_netlist):
+    found = instances(calamp_netlist)
+    expected = {
+        "XMPINP": (["mir", "inp", "tail", "vddh"], "pfet_g5v0d10v5", 32.0, 1.2, 4),
+        "XMPINM": (["out", "inm", "tail", "vddh"], "pfet_g5v0d10v5", 32.0, 1.2, 4),
+        "XMNDIODE": (["mir", "mir", "vss", "vss"], "nfet_g5v0d10v5", 8.0, 2.0, 2),
+        "XMNCOPY": (["out", "mir", "vss", "vss"], "nfet_g5v0d10v5", 8.0, 2.0, 2),
+    }
+    for name, (nets, model, width, length, fingers) in expected.items():
+        instance = found[name]
+        print(name, instance["nets"], instance["model"])
+        assert instance["nets"] == nets
+        assert instance["model"] == "sky130_fd_pr__" + model
+        parameters = instance["parameters"]
+        assert (float(parameters["W"]), float(parameters["L"]), int(parameters["nf"])) == (width, length, fingers)
+        assert (parameters["mult"], parameters["m"]) == ("1", "1")
+
+
+def test_mims_have_nets_sides_and_plates(calamp_netlist):
+    found = instances(calamp_netlist)
+    assert sorted(found) == ["XCLOAD", "XCMIR", "XMNCOPY", "XMNDIODE", "XMPINM", "XMPINP"]
+    assert found["XCLOAD"]["line"] == "XCLOAD out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=2 m=2"
+    assert found["XCMIR"]["line"] == "XCMIR mir vss sky130_fd_pr__cap_mim_m3_1 W=12.5 L=8 MF=1 m=1"
+
+
+def test_calamp_schematic_uses_kit_symbols(calamp_netlist):
+    text = (calamp_netlist.parent.parent / "sch" / "calamp_small.sch").read_text()
+    assert text.count("C {sky130_fd_pr/pfet_g5v0d10v5.sym}") == 2
+    assert text.count("C {sky130_fd_pr/nfet_g5v0d10v5.sym}") == 2
+    assert text.count("C {sky130_fd_pr/cap_mim_m3_1.sym}") == 2
+    assert "name=MPINP\nL=1.2\nW=32\nnf=4\nmult=1\nmodel=pfet_g5v0d10v5\nspiceprefix=X\n}" in text
+    assert "name=CLOAD\nW=10\nL=10\nMF=2\nmodel=cap_mim_m3_1\nspiceprefix=X\n}" in text
+
+
+def test_calamp_schematic_is_the_same_in_any_folder(calamp_netlist, tmp_path):
+    run_schematic(CALAMP, tmp_path, "calamp_small")
+    first = calamp_netlist.parent.parent / "sch"
+    for name in ("calamp_small.sch", "calamp_small.sym"):
+        assert (tmp_path / "sch" / name).read_bytes() == (first / name).read_bytes()
+
+
+def test_one_more_plate_changes_one_line(calamp_netlist, tmp_path):
+    print("netlisting the case with CLOAD at 3 plates")
+    variant = calamp_variant(tmp_path, "count = 2", "count = 3")
+    changed = instances(run_schematic(variant, tmp_path, "calamp_small"))
+    before = instances(calamp_netlist)
+    assert [name for name in before if changed[name]["line"] != before[name]["line"]] == ["XCLOAD"]
+    old_words = before["XCLOAD"]["line"].split()
+    new_words = changed["XCLOAD"]["line"].split()
+    assert [(a, b) for a, b in zip(old_words, new_words) if a != b] == [("MF=2", "MF=3"), ("m=2", "m=3")]
+
+
+def test_plates_at_the_side_limits_netlist(tmp_path):
+    variant = calamp_variant(tmp_path, "width = 10.0\nlength = 10.0", "width = 30.0\nlength = 2.0")
+    print("CLOAD at 30 x 2 um")
+    found = instances(run_schematic(variant, tmp_path, "calamp_small"))
+    assert found["XCLOAD"]["parameters"]["W"] == "30" and found["XCLOAD"]["parameters"]["L"] == "2"
+    for sides in ("width = 2.0\nlength = 30.0", "width = 2\nlength = 30"):
+        cell = xschem.read_sizes(calamp_variant(tmp_path, "width = 10.0\nlength = 10.0", sides))
+        assert (cell.capacitor("CLOAD").width, cell.capacitor("CLOAD").length) == (2, 30)
+
+
+def test_port_on_plates_only_is_an_inout(tmp_path):
+    text = CALAMP.read_text().replace('"inp", "tail"]', '"inp", "tail", "vref"]', 1)
+    text = text.replace('top = "mir"\nbottom = "vss"', 'top = "mir"\nbottom = "vref"', 1)
+    path = tmp_path / "calamp_vref.toml"
+    path.write_text(text)
+    print("vref reaches the bottom plate of CMIR and nothing else")
+    lines = netlist_lines(run_schematic(path, tmp_path, "calamp_small"))
+    assert "*.PININFO vss:B out:O vddh:B inm:I inp:I tail:B vref:B" in lines
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("count = 2", "count = 0", "capacitor CLOAD has count = 0, which must be a whole number of one or more"),
+    ("count = 2", "count = 1.5", "count = 1.5, which must be a whole number of one or more"),
+    ("count = 2", "count = true", "count = True, which must be a whole number of one or more"),
+    ("count = 2\n", "", "capacitor CLOAD lacks count"),
+    ("width = 10.0", "width = 1.99", "width = 1.99, which must be 2 to 30 um"),
+    ("width = 10.0", "width = 30.01", "width = 30.01, which must be 2 to 30 um"),
+    ("length = 10.0", "length = 1.99", "length = 1.99, which must be 2 to 30 um"),
+    ("length = 10.0", "length = 30.01", "length = 30.01, which must be 2 to 30 um"),
+    ("width = 10.0", "width = -10.0", "width = -10.0, which must be a positive number"),
+    ("width = 10.0", 'width = "10"', "width = '10', which must be a positive number"),
+    ("length = 10.0\n", "", "capacitor CLOAD lacks length"),
+    ('model = "cap_mim_m3_1"', 'model = "nokit"', "model = 'nokit', which must be one of cap_mim_m3_1"),
+    ('model = "cap_mim_m3_1"', "model = 1", "model = 1, which must be a text string"),
+    ('top = "out"', 'top = "vss"', "capacitor CLOAD has both plates on net vss"),
+    ('top = "out"', 'top = "o ut"', "CLOAD top 'o ut' is not a plain name"),
+    ('top = "out"', "top = 5", "top = 5, which must be a text string"),
+    ('top = "out"\n', "", "capacitor CLOAD lacks top"),
+    ('bottom = "vss"\nwidth = 10.0', 'width = 10.0', "capacitor CLOAD lacks bottom"),
+    ('name = "CLOAD"', 'name = "MNCOPY"', "names a device twice: MNCOPY"),
+    ('name = "CLOAD"', 'name = "CMIR"', "names a device twice: CMIR"),
+    ('name = "CLOAD"', 'name = "C LOAD"', "is not a plain name"),
+    ('group = "caps"', 'group = "a {caps}"', "neither empty nor a plain name"),
+    ('role = "output load"', "role = 3", "role = 3, which must be a text string"),
+    ("count = 2", "count = 2\nfarads = 4e-13", "capacitor CLOAD has unknown keys farads"),
+    ('"inp", "tail"]', '"inp", "tail", "spare"]', "port spare connects to no device"),
+])
+def test_garbled_capacitor_fails(tmp_path, old, new, message):
+    variant = calamp_variant(tmp_path, old, new)
+    print(f"{old.strip()!r} becomes {new.strip()!r}")
+    with pytest.raises(BadosError, match=re.escape(message)):
+        run_schematic(variant, tmp_path, "calamp_small")
+    assert not (tmp_path / "netlist" / "calamp_small.spice").exists()
+
+
+def test_capacitor_table_in_place_of_entries_fails(tmp_path):
+    text = CALAMP.read_text()
+    text = text[:text.index("[[capacitor]]")] + '[capacitor]\nname = "CLOAD"\n'
+    path = tmp_path / "calamp_table.toml"
+    path.write_text(text)
+    with pytest.raises(BadosError, match=re.escape("capacitors must be [[capacitor]] entries")):
+        xschem.read_sizes(path)
+
+
+def test_capacitor_entry_that_is_no_table_fails(tmp_path):
+    text = CALAMP.read_text()
+    text = "capacitor = [1]\n" + text[:text.index("[[capacitor]]")]
+    path = tmp_path / "calamp_number.toml"
+    path.write_text(text)
+    with pytest.raises(BadosError, match="capacitor entry 1 must be a table"):
+        xschem.read_sizes(path)
+
+
+def test_calamp_netlist_check_passes(calamp_netlist):
+    subckt = xschem.check_netlist(calamp_netlist, xschem.read_sizes(CALAMP))
+    assert [instance["name"] for instance in subckt["instances"]] == \
+        ["XMPINP", "XMPINM", "XMNDIODE", "XMNCOPY", "XCLOAD", "XCMIR"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("MF=2 m=2", "MF=3 m=2", "XCLOAD MF=3, expected 2"),
+    ("MF=2 m=2", "MF=2 m=1", "XCLOAD m=1, expected 2"),
+    ("MF=2 m=2", "MF=2", ""),
+    ("MF=1 m=1", "m=1", "XCMIR has no mf"),
+    ("W=12.5 ", "W=12.4 ", "XCMIR W=12.4, expected 12.5"),
+    ("W=12.5 ", "W=12.50000002 ", "XCMIR W=12.5, expected 12.5"),
+    ("L=8 ", "L=8.5 ", "XCMIR L=8.5, expected 8"),
+    ("XCLOAD out vss", "XCLOAD vss out", "XCLOAD nets vss out, expected out vss"),
+    ("XCLOAD out vss", "XCLOAD out vss vss", "XCLOAD nets out vss vss, expected out vss"),
+    ("sky130_fd_pr__cap_mim_m3_1 W=10", "sky130_fd_pr__cap_mim_m3_2 W=10", "XCLOAD model sky130_fd_pr__cap_mim_m3_2"),
+    ("XCMIR ", "XCOTHER ", "XCMIR is missing"),
+    ("sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__pfet_01v8",
+     "XMPINP model sky130_fd_pr__pfet_01v8, expected sky130_fd_pr__pfet_g5v0d10v5"),
+    ("nf=2 ", "nf=1 ", "XMNDIODE NF=1, expected 2"),
+])
+def test_calamp_netlist_check_fails(calamp_netlist, tmp_path, old, new, message):
+    path = edited_netlist(calamp_netlist, tmp_path, old, new)
+    cell = xschem.read_sizes(CALAMP)
+    if not message:
+        print("an MF without m is the kit symbol's own form, so it passes")
+        xschem.check_netlist(path, cell)
+        return
+    with pytest.raises(BadosError, match=re.escape(message)):
+        xschem.check_netlist(path, cell)
+
+
+# Sizes file round trip
+
+def test_calamp_sizes_round_trip(tmp_path):
+    cell = sizes.read_sizes(CALAMP)
+    sizes.write_sizes(tmp_path / "again.toml", cell, ["Written by tests/test_xschem.py"])
+    again = sizes.read_sizes(tmp_path / "again.toml")
+    print(f"{len(again.devices)} devices and {len(again.capacitors)} capacitors read back")
+    assert again == cell
+    assert [device.model for device in again.devices] == ["pfet_g5v0d10v5"] * 2 + ["nfet_g5v0d10v5"] * 2
+    assert again.capacitor("CMIR").area == 100.0
+
+
+def test_sizes_without_capacitors_write_as_before(tmp_path):
+    source = ROOT / "design" / "sizes" / "chargepump.toml"
+    text = source.read_text()
+    header = [line[2:] for line in text.splitlines() if line.startswith("# ")]
+    cell = sizes.read_sizes(source)
+    assert cell.capacitors == []
+    sizes.write_sizes(tmp_path / "chargepump.toml", cell, header)
+    assert (tmp_path / "chargepump.toml").read_text() == text

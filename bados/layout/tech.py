@@ -28,6 +28,12 @@ LAYERS = {
     "nsdm": {"drawing": (93, 44)},
     "psdm": {"drawing": (94, 20)},
     "npc": {"drawing": (95, 20)},
+    # thick-oxide devices and the MIM capacitor
+    "hvi": {"drawing": (75, 20)},
+    "hvntm": {"drawing": (125, 20)},
+    "via3": {"drawing": (70, 44)},
+    "met4": {"drawing": (71, 20), "pin": (71, 16), "label": (71, 5)},
+    "capm": {"drawing": (89, 44)},
 }
 
 # Design rules (periphery rules, sky130A.tech drc section, sky130A_mr.drc)

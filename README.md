@@ -133,6 +133,19 @@ The sizes file is the interface between sizing, schematic and layout. Its `[cell
 
 A device is netlisted as one instance with the total width W = fingers x finger_width, its length L and nf = fingers.
 
+The thin-oxide models (nfet_01v8, pfet_01v8, nfet_01v8_lvt) and the thick-oxide ones (nfet_g5v0d10v5, pfet_g5v0d10v5) are written alike. A MIM capacitor is a `[[capacitor]]` entry, which follows the devices.
+
+| Key | Meaning |
+|---|---|
+| `name` | instance name, distinct from every device's |
+| `model` | `cap_mim_m3_1` |
+| `top`, `bottom` | nets of the top plate (met4) and the bottom plate (met3), never the same net |
+| `width`, `length` | plate sides in um, each from 2 to 30 um |
+| `count` | number of equal plates in parallel (whole) |
+| `group`, `role` | as for a device |
+
+`bados schematic` draws it with the kit's `cap_mim_m3_1` symbol (W, L and MF = count), and `bados pex` keeps Magic's plates as they are and holds their sum per pair of nets to the sizes file.
+
 ## Schematics
 
 `bados schematic` draws each device with the kit's own xschem symbol (`sky130_fd_pr/nfet_01v8.sym` and its kin) and names it after the sizes file. Every device pin carries a net label, the devices of one group stand in one column, and the ports are drawn as `ipin`, `opin` and `iopin` symbols. A port that reaches only gates is an input, a port that reaches only drains of both NMOS and PMOS devices is an output, and every other port is an `iopin`. Each port pin carries `sim_pinnumber` in port order, in the schematic and in the block's symbol alike, which sets the port order of the netlist. The schematic is the same byte for byte for the same sizes, whatever folder it is written to, and its header names the command that wrote it.
@@ -167,7 +180,11 @@ The continuous integration script `.ci/run` runs `make test` and then `make`, so
 
 ## Layout technology
 
-Layout is drawn through laygo2 with the project's own SKY130 technology, which is kept in `bados/layout/`. It holds the layer map, the placement and routing grids, and the templates for thin-oxide MOS fingers, taps, guard rings and vias, all drawn by the project. No kit cell or PCell is used.
+Layout is drawn through laygo2 with the project's own SKY130 technology, which is kept in `bados/layout/`. It holds the layer map, the placement and routing grids, and the templates for thin- and thick-oxide MOS fingers, taps, guard rings, vias and MIM capacitors, all drawn by the project. No kit cell or PCell is used.
+
+### Thick-oxide rows and MIM capacitors
+
+The templates of `bados/layout/thick.py` draw rows of nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers with the same interface as the thin rows, and their taps and guard rings. A device is marked as thick-oxide by hvi over its diffusion (0.185 um beyond it), as Magic's extraction and the kit's LVS read it, and an NMOS row also carries hvntm. Islands are 0.30 um apart, a row's diffusion stays 0.37 um from its ring, and rings keep the hvi and high-voltage nwell spacings. A PMOS row takes its nwell from its ring, biased to vddh. `bados/layout/mim.py` draws a cap_mim_m3_1 plate of 2 to 30 um a side, with met3 0.2 um beyond the capm and the top plate reached through a field of via3 to met4. The test cells of `tests/test_layout_thick.py` (a thick NMOS and a thick PMOS row in their rings, and MIM plates) show no violation in the kit's KLayout deck or in Magic's DRC, and extract as the devices that they draw. No block uses these templates yet.
 
 ### Floorplan
 
