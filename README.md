@@ -176,6 +176,7 @@ The continuous integration script `.ci/run` runs `make test` and then `make`, so
 | `signoff/` | the sign-off configuration, the locked limits file and the pending list |
 | `tests/` | unit tests, with their inputs in `cases/`, files from elsewhere in `fixtures/` and fault patches in `faults/` |
 | `doc/` | user guide, datasheets and design review |
+| `wip/` | design studies of the calibration amplifier, not built, tested or signed off |
 | `.ci/run` | the continuous integration script |
 
 ## Layout technology
