@@ -36,7 +36,6 @@ THICK_LENGTHS = (
     0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.6, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0,
 )
 LAYOUT_FINGER_WIDTHS = (1.0, 2.0, 4.0, 8.0)
-MISMATCH_SIZES = ((2.0, 2.0), (4.0, 4.0), (8.0, 8.0), (16.0, 16.0))
 
 
 @dataclass(frozen=True)
@@ -53,7 +52,6 @@ class Device:
     vds_fine_step: float = 0.025
     vds_fine_top: float = 0.2
     vsb: tuple = (0.0, 0.3, 0.6)
-    mismatch_sizes: tuple = MISMATCH_SIZES
 
     @property
     def model(self):

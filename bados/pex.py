@@ -15,9 +15,8 @@ from bados.sizes import read_sizes
 MAGIC_RCFILE = Path("libs.tech/magic/sky130A.magicrc")
 KIT = "sky130A"
 
-# Magic writes every finger as a device of its own. Parallel fingers of one device are merged
-# here, because the pulse benches pay for each device at each of their 75,000 time points.
-EXTRACT_SCRIPT = """\
+# Every Magic script of the project reads the layout and opens its top cell first
+LOAD_SCRIPT = """\
 crashbackups stop
 drc off
 gds read {gds}
@@ -25,6 +24,11 @@ if {{[cellname list exists {cell}] eq 0}} {{ puts "bados: no cell {cell}"; quit 
 load {cell}
 select top cell
 expand
+"""
+
+# Magic writes every finger as a device of its own. Parallel fingers of one device are merged
+# here, because the pulse benches pay for each device at each of their 75,000 time points.
+EXTRACT_SCRIPT = LOAD_SCRIPT + """\
 extract do local
 ext2spice lvs
 ext2spice hierarchy off
@@ -244,6 +248,34 @@ def check_capacitors(lines, sizes, source):
     return mims
 
 
+def kit_file(path):
+    """A file of the kit's set-up under $PDK_ROOT"""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BadosError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    found = Path(root) / KIT / path
+    if not found.is_file():
+        raise BadosError(f"{found} is missing")
+    return found
+
+
+def run_magic(script, folder, name, finished, timeout=None):
+    """Run a Magic script as NAME.tcl in folder with the kit's set-up; its output, which must hold `finished`"""
+    if shutil.which("magic") is None:
+        raise BadosError("magic is not on PATH")
+    rcfile = kit_file(MAGIC_RCFILE)
+    folder = Path(folder)
+    (folder / f"{name}.tcl").write_text(script)
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), f"{name}.tcl"], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or finished not in output:
+        tail = "\n  ".join(output.strip().splitlines()[-8:])
+        raise BadosError(f"Magic stopped early in {name} (status {result.returncode}):\n  {tail}")
+    return output
+
+
 def extract(cell, gds, out, sizes_path):
     """Run Magic on the GDS and write the merged netlist"""
     gds, out = Path(gds), Path(out)
@@ -252,27 +284,12 @@ def extract(cell, gds, out, sizes_path):
     sizes = read_sizes(sizes_path)
     if sizes.name != cell:
         raise BadosError(f"sizes file {sizes_path} describes {sizes.name}, not {cell}")
-    if shutil.which("magic") is None:
-        raise BadosError("magic is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BadosError("PDK_ROOT is not set; it must name the folder that holds sky130A")
-    rcfile = Path(root) / KIT / MAGIC_RCFILE
-    if not rcfile.is_file():
-        raise BadosError(f"Magic set-up {rcfile} is missing")
-
     with tempfile.TemporaryDirectory(prefix="bados_pex_") as folder:
         folder = Path(folder)
         shutil.copy(gds, folder / "layout.gds")
-        script = folder / "extract.tcl"
-        script.write_text(EXTRACT_SCRIPT.format(gds="layout.gds", cell=cell, netlist="merged.spice"))
         print(f"bados pex: extracting {cell} from {gds} with Magic")
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                                cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        if result.returncode != 0 or "bados: extraction finished" not in output:
-            tail = "\n  ".join(output.strip().splitlines()[-8:])
-            raise BadosError(f"Magic did not extract {cell} (status {result.returncode}):\n  {tail}")
+        run_magic(EXTRACT_SCRIPT.format(gds="layout.gds", cell=cell, netlist="merged.spice"), folder,
+                  "extract", "bados: extraction finished")
         merged = folder / "merged.spice"
         if not merged.is_file():
             raise BadosError(f"Magic wrote no netlist for {cell}")

@@ -445,6 +445,25 @@ def parameter_number(path, instance, key):
         raise BadosError(f"{path}: {instance['name']} {key}={text} is not a number") from None
 
 
+def check_instance(path, found, name, nets, model, sizes, multiplier, problems):
+    """Nets, model, sizes and multiplier of one netlisted instance against the sizes file"""
+    instance = found.get(name)
+    if instance is None:
+        problems.append(f"{name} is missing")
+        return
+    if instance["nets"] != nets:
+        problems.append(f"{name} nets {' '.join(instance['nets'])}, expected {' '.join(nets)}")
+    if instance["model"] != MODEL_PREFIX + model:
+        problems.append(f"{name} model {instance['model']}, expected {MODEL_PREFIX + model}")
+    for key, value in sizes:
+        number = parameter_number(path, instance, key)
+        if abs(number - value) > TOLERANCE * max(1.0, abs(value)):
+            problems.append(f"{name} {key.upper()}={format_number(number)}, expected {format_number(value)}")
+    for key in ("mult", "m"):
+        if key in instance["parameters"] and parameter_number(path, instance, key) != multiplier:
+            problems.append(f"{name} {key}={instance['parameters'][key]}, expected {multiplier}")
+
+
 def check_netlist(path, cell):
     """Holds a netlist to the sizes it was drawn from."""
     subckt = read_netlist(path)
@@ -462,43 +481,15 @@ def check_netlist(path, cell):
     problems = []
     expected_names = set()
     for device in cell.devices:
-        name = "X" + device.name
-        expected_names.add(name)
-        instance = found.get(name)
-        if instance is None:
-            problems.append(f"{name} is missing")
-            continue
         nets = [getattr(device, terminal) for terminal in TERMINALS]
-        if instance["nets"] != nets:
-            problems.append(f"{name} nets {' '.join(instance['nets'])}, expected {' '.join(nets)}")
-        if instance["model"] != MODEL_PREFIX + device.model:
-            problems.append(f"{name} model {instance['model']}, expected {MODEL_PREFIX + device.model}")
-        for key, value in (("l", device.length), ("w", device.width), ("nf", device.fingers)):
-            number = parameter_number(path, instance, key)
-            if abs(number - value) > TOLERANCE * max(1.0, abs(value)):
-                problems.append(f"{name} {key.upper()}={format_number(number)}, expected {format_number(value)}")
-        for key in ("mult", "m"):
-            if key in instance["parameters"] and parameter_number(path, instance, key) != 1:
-                problems.append(f"{name} {key}={instance['parameters'][key]}, expected 1")
+        sizes = (("l", device.length), ("w", device.width), ("nf", device.fingers))
+        check_instance(path, found, "X" + device.name, nets, device.model, sizes, 1, problems)
+        expected_names.add("X" + device.name)
     for capacitor in cell.capacitors:
-        name = "X" + capacitor.name
-        expected_names.add(name)
-        instance = found.get(name)
-        if instance is None:
-            problems.append(f"{name} is missing")
-            continue
         nets = [getattr(capacitor, plate) for plate in PLATES]
-        if instance["nets"] != nets:
-            problems.append(f"{name} nets {' '.join(instance['nets'])}, expected {' '.join(nets)}")
-        if instance["model"] != MODEL_PREFIX + capacitor.model:
-            problems.append(f"{name} model {instance['model']}, expected {MODEL_PREFIX + capacitor.model}")
-        for key, value in (("l", capacitor.length), ("w", capacitor.width), ("mf", capacitor.count)):
-            number = parameter_number(path, instance, key)
-            if abs(number - value) > TOLERANCE * max(1.0, abs(value)):
-                problems.append(f"{name} {key.upper()}={format_number(number)}, expected {format_number(value)}")
-        for key in ("mult", "m"):
-            if key in instance["parameters"] and parameter_number(path, instance, key) != capacitor.count:
-                problems.append(f"{name} {key}={instance['parameters'][key]}, expected {capacitor.count}")
+        sizes = (("l", capacitor.length), ("w", capacitor.width), ("mf", capacitor.count))
+        check_instance(path, found, "X" + capacitor.name, nets, capacitor.model, sizes, capacitor.count, problems)
+        expected_names.add("X" + capacitor.name)
     for name in found:
         if name not in expected_names:
             problems.append(f"{name} is not in the sizes file")

@@ -1,6 +1,5 @@
 """Thick-oxide MOS and MIM capacitor templates"""
 
-import os
 import re
 import shutil
 import subprocess
@@ -19,7 +18,6 @@ from bados.layout import gds, mim, tech, templates, thick
 from bados.layout.templates import Gate, Island
 
 CASES = Path(__file__).parent / "cases"
-KIT = "sky130A"
 DECK = Path("libs.tech/klayout/drc/sky130A_mr.drc")
 # rules that show the deck ran its front-end, back-end and grid sections
 DECK_RULES = {"poly.1a", "nwell.9", "hvi.1", "hvntm.1", "capm.3", "via3.1", "m4.1", "hvi_OFFGRID"}
@@ -32,16 +30,6 @@ LENGTH = 1000           # nm, of the test devices
 FINGER = 2000           # nm, so W = 4 um over two fingers
 MODELS = {"thick_nmos": ("nfet_g5v0d10v5", "vss"), "thick_pmos": ("pfet_g5v0d10v5", "vddh")}
 PLATES = {"mim": (10000, 10000), "mim_wide": (12000, 8000), "mim_tall": (8000, 12000)}
-
-
-def kit_file(path):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BadosError("PDK_ROOT is not set; it must name the folder that holds sky130A")
-    found = Path(root) / KIT / path
-    if not found.is_file():
-        raise BadosError(f"{found} is missing")
-    return found
 
 
 # The kit's KLayout deck
@@ -72,7 +60,7 @@ def kit_drc(path, top, folder, tool="klayout"):
     """Run the kit's KLayout deck with its front-end, back-end and grid checks on one cell"""
     if shutil.which(tool) is None:
         raise BadosError(f"{tool} is not on PATH")
-    deck = kit_file(DECK)
+    deck = pex.kit_file(DECK)
     report = folder / f"{top}.lyrdb"
     report.unlink(missing_ok=True)
     switches = {"input": Path(path).resolve(), "report": report, "top_cell": top, "feol": 1, "beol": 1,
@@ -92,29 +80,7 @@ def kit_drc(path, top, folder, tool="klayout"):
 
 
 # Magic
-def run_magic(script, folder, name, finished):
-    if shutil.which("magic") is None:
-        raise BadosError("magic is not on PATH")
-    rcfile = kit_file(pex.MAGIC_RCFILE)
-    (folder / f"{name}.tcl").write_text(script)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), f"{name}.tcl"], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60 * MINUTES)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or finished not in output:
-        tail = "\n  ".join(output.strip().splitlines()[-5:])
-        raise BadosError(f"Magic stopped early in {name} (status {result.returncode}):\n  {tail}")
-    return output
-
-
-MAGIC_DRC = """\
-crashbackups stop
-drc off
-gds read {gds}
-if {{[cellname list exists {cell}] eq 0}} {{ puts "bados: no cell {cell}"; quit -noprompt }}
-load {cell}
-select top cell
-expand
+MAGIC_DRC = pex.LOAD_SCRIPT + """\
 drc euclidean on
 drc style drc(full)
 puts "bados: style [drc list style]"
@@ -155,7 +121,7 @@ def read_magic_drc(output):
 def magic_drc(path, top, folder):
     shutil.copy(path, folder / f"{top}_drc.gds")
     script = MAGIC_DRC.format(gds=f"{top}_drc.gds", cell=top, finished=DRC_FINISHED)
-    return read_magic_drc(run_magic(script, folder, f"{top}_drc", DRC_FINISHED))
+    return read_magic_drc(pex.run_magic(script, folder, f"{top}_drc", DRC_FINISHED, 60 * MINUTES))
 
 
 def read_devices(text, cell, ports):
@@ -188,7 +154,7 @@ def magic_extract(path, top, folder):
     """Magic's netlist of one cell, as `bados pex` extracts it"""
     shutil.copy(path, folder / f"{top}_ext.gds")
     script = pex.EXTRACT_SCRIPT.format(gds=f"{top}_ext.gds", cell=top, netlist=f"{top}.spice")
-    run_magic(script, folder, f"{top}_ext", "bados: extraction finished")
+    pex.run_magic(script, folder, f"{top}_ext", "bados: extraction finished", 60 * MINUTES)
     netlist = folder / f"{top}.spice"
     if not netlist.is_file():
         raise BadosError(f"Magic wrote no netlist for {top}")
@@ -554,7 +520,7 @@ def test_missing_tools_fail(cells, tmp_path, monkeypatch):
         magic_drc(path, "mim", tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(BadosError, match="missing"):
-        kit_file(DECK)
+        pex.kit_file(DECK)
 
 
 def test_deck_that_stops_early_fails(cells, tmp_path):

@@ -7,6 +7,7 @@ import pytest
 
 from bados.cli import main
 from bados.errors import BadosError
+from bados.pelgrom import read_grid
 from bados.size import size_block
 from bados.sizes import read_sizes, write_sizes
 
@@ -144,8 +145,8 @@ def test_bias_diode_takes_the_worst_corner_in_either_order(tables):
     ntable, nhot = load_table("nfet_01v8", "tt", tables), load_table("nfet_01v8", "ss_hot", tables)
     nmirror, pmirror, _ = chargepump.choose_mirrors(
         ntable, load_table("pfet_01v8", "tt", tables), spec,
-        chargepump.read_pelgrom(tables / "pelgrom.json", "nfet_01v8"),
-        chargepump.read_pelgrom(tables / "pelgrom.json", "pfet_01v8"))
+        read_grid(tables / "pelgrom.json", "nfet_01v8"),
+        read_grid(tables / "pelgrom.json", "pfet_01v8"))
     cascode = chargepump.size_cascode(ntable, 11.0, 4.0, nmirror.vds, 0.9 - nmirror.vds, 200e-6, 1,
                                       [0.5], nmirror, 1.0, 0.2)
     feed = lambda name, vgs: 20e-6

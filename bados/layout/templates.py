@@ -93,9 +93,12 @@ def contact_column(width):
     return lows
 
 
-def row_geometry(params):
-    """Shapes and connection points of a row of MOS fingers, origin at the lower left of its diffusion"""
-    mos = tech.mos_class(params["model"])
+def row_geometry(params, mos=None, island_gap=tech.ISLAND_GAP):
+    """Shapes and connection points of a row of MOS fingers, origin at the lower left of its diffusion.
+
+    The thick-oxide rows pass their own device class and island gap.
+    """
+    mos = mos or tech.mos_class(params["model"])
     width = params["width"]
     rail = params["rail"]
     tie = params["tie"]
@@ -133,7 +136,7 @@ def row_geometry(params):
     x = 0
     for island_index, island in enumerate(islands):
         if island_index:
-            x += tech.ISLAND_GAP
+            x += island_gap
         length = island.length
         own = island.width or width
         licon_lows, (li_y0, li_y1), mcon_lows, (strip_y0, strip_y1) = columns[own]

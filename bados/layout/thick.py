@@ -7,10 +7,9 @@ import laygo2.object.template
 from laygo2.object.physical import Pin
 
 from bados.errors import BadosError
-from bados.layout import tech
+from bados.layout import tech, templates
 from bados.layout.tech import RULES, MosClass
-from bados.layout.templates import (Column, GateShape, RowGeometry, Run, box, column_contacts, geometry_pins, spread,
-                                    tap_strip, virtual)
+from bados.layout.templates import box, column_contacts, geometry_pins, tap_strip, virtual
 
 R = RULES
 
@@ -103,141 +102,19 @@ def row_geometry(params):
     """
     mos = mos_class(params["model"])
     width = params["width"]
-    rail = params["rail"]
-    tie = params["tie"]
-    islands = params["islands"]
-    if width < R["mos_width_min"]:
-        raise BadosError(f"finger width {width} nm is under the {R['mos_width_min']} nm minimum")
-    geometry = RowGeometry(width=width)
-    shapes = geometry.shapes
-    licon, enclosure = R["licon"], R["licon_diff_enclosure"]
+    widths = [island.width or width for island in params["islands"]]
+    if widths and R["mos_width_min"] <= min(widths):
+        least = row_extent(width, min(widths))["tie"]
+        if params["tie"] < least:
+            raise BadosError(f"tap {params['tie']} nm below the diffusion is nearer than the {least} nm that the rules allow")
+    geometry = templates.row_geometry(params, mos, ISLAND_GAP)
 
-    # contact columns across each finger width
-    columns = {}
-    for island in islands:
-        own = island.width or width
-        if not R["mos_width_min"] <= own <= width:
-            raise BadosError(f"finger width {own} nm is under the {R['mos_width_min']} nm minimum or over its row's")
-        if island.length < mos.length_min:
-            raise BadosError(f"gate length {island.length} nm is under the {mos.length_min} nm minimum of {mos.model}")
-        columns[own] = column_contacts(own)
-    narrowest = min(columns)
-    least = row_extent(width, narrowest)["tie"]
-    if tie < least:
-        raise BadosError(f"tap {tie} nm below the diffusion is nearer than the {least} nm that the rules allow")
-    li_y0 = min(contacts[1][0] for contacts in columns.values())
-    tap_li_bottom = -tie + tech.TAP_LI[0]
-    tap_met1_bottom = -tie + tech.TAP_MET1[0]
-
-    # gate bar above the diffusion, clear of the dummy gate ends
-    bar_y0 = width + R["poly_endcap"] + R["poly_space"]
-    bar_licon_y0 = bar_y0 + R["licon_poly_enclosure"]
-    bar_licon_y1 = bar_licon_y0 + licon
-    bar_y1 = bar_licon_y1 + R["licon_poly_enclosure"]
-    bar_met1 = (bar_licon_y0 - (tech.STRIP_WIDTH - licon) // 2, bar_licon_y1 + (tech.STRIP_WIDTH - licon) // 2)
-
-    # dummy gate contact below the diffusion, clear of the column li1
-    pad_licon_y1 = min(li_y0 - R["li_space"] - R["li_licon_enclosure_end"], -R["poly_licon_diff_space"])
-    pad_licon_y0 = pad_licon_y1 - licon
-    pad_y0 = pad_licon_y0 - R["licon_poly_enclosure_end"]
-    pad_y1 = pad_licon_y1 + R["licon_poly_enclosure_end"]
-
-    # islands, their contact columns and gates
-    x = 0
-    for island_index, island in enumerate(islands):
-        if island_index:
-            x += ISLAND_GAP
-        own = island.width or width
-        licon_lows, (li_y0, li_y1), mcon_lows, (strip_y0, strip_y1) = columns[own]
-        left = x
-        column_x = x + enclosure
-        for index, net in enumerate(island.columns):
-            if index:
-                gate = island.gates[index - 1]
-                gate_x0 = column_x + licon + mos.gate_licon_space
-                geometry.gates.append(GateShape(gate, gate_x0, gate_x0 + island.length, own))
-                column_x = gate_x0 + island.length + mos.gate_licon_space
-            strip = (tap_met1_bottom, strip_y1) if net == rail else (strip_y0, strip_y1)
-            geometry.columns.append(Column(net, column_x + licon // 2, strip))
-            for low in licon_lows:
-                box(shapes, "licon1", column_x, low, column_x + licon, low + licon)
-            box(shapes, "li1", column_x, li_y0, column_x + licon, li_y1)
-            for low in mcon_lows:
-                box(shapes, "mcon", column_x, low, column_x + licon, low + licon)
-        right = column_x + licon + enclosure
-        box(shapes, "diff", left, 0, right, own)
-        x = right
-    geometry.length = x
-
-    # implant, thick oxide and the NMOS tip implant over the whole row
-    box(shapes, mos.implant, -R["implant_enclosure"], -R["implant_enclosure"],
-        x + R["implant_enclosure"], width + R["implant_enclosure"])
+    # thick oxide and the NMOS tip implant over the whole row
     hvi = HV["hvi_enclosure"]
-    box(shapes, "hvi", -hvi, -hvi, x + hvi, width + hvi)
+    box(geometry.shapes, "hvi", -hvi, -hvi, geometry.length + hvi, width + hvi)
     if mos.polarity == "n":
         tip = HV["hvntm_enclosure"]
-        box(shapes, "hvntm", -tip, -tip, x + tip, width + tip)
-
-    # met1 strips over the contact columns
-    for column in geometry.columns:
-        box(shapes, "met1", column.x - tech.STRIP_WIDTH // 2, column.strip[0],
-            column.x + tech.STRIP_WIDTH // 2, column.strip[1])
-
-    # gates: dummies tie down to the tap below, the others join a bar
-    run = None
-    pad_licons = []
-    for shape in geometry.gates:
-        centre = tech.snap((shape.x0 + shape.x1) / 2)
-        if shape.gate.dummy:
-            run = None
-            half = max((shape.x1 - shape.x0) // 2, licon // 2 + R["licon_poly_enclosure"])
-            box(shapes, "poly", shape.x0, pad_y1, shape.x1, width + R["poly_endcap"])
-            box(shapes, "poly", min(shape.x0, centre - half), pad_y0, max(shape.x1, centre + half), pad_y1)
-            licon_x0 = centre - licon // 2
-            box(shapes, "licon1", licon_x0, pad_licon_y0, licon_x0 + licon, pad_licon_y1)
-            pad_licons.append(licon_x0)
-            box(shapes, "li1", licon_x0, tap_li_bottom, licon_x0 + licon, pad_licon_y1 + R["li_licon_enclosure_end"])
-            continue
-        box(shapes, "poly", shape.x0, -R["poly_endcap"], shape.x1, bar_y0)
-        if run is not None and run.net == shape.gate.net:
-            run.x1 = shape.x1
-        else:
-            run = Run(shape.gate.net, shape.x0, shape.x1)
-            geometry.runs.append(run)
-    if pad_licons:
-        npc = R["npc_licon_enclosure"]
-        box(shapes, "npc", min(pad_licons) - npc, pad_licon_y0 - npc, max(pad_licons) + licon + npc, pad_licon_y1 + npc)
-
-    # gate bars with contacts, li1 and met1
-    licon_span = [None, None]
-    previous_x1 = None
-    for run in geometry.runs:
-        centre = tech.snap((run.x0 + run.x1) / 2)
-        x0 = min(run.x0, centre - tech.BAR_MIN // 2)
-        x1 = max(run.x1, centre + tech.BAR_MIN // 2)
-        if previous_x1 is not None and x0 - previous_x1 < R["poly_space"]:
-            raise BadosError(f"gate bars of {run.net} and its neighbour are too close; the placement must part them")
-        previous_x1 = x1
-        box(shapes, "poly", x0, bar_y0, x1, bar_y1)
-        lows = spread(x0 + R["licon_poly_enclosure_end"], x1 - R["licon_poly_enclosure_end"],
-                      licon, tech.BAR_LICON_PITCH)
-        for low in lows:
-            box(shapes, "licon1", low, bar_licon_y0, low + licon, bar_licon_y1)
-        li_x0 = lows[0] - R["li_licon_enclosure_end"]
-        li_x1 = lows[-1] + licon + R["li_licon_enclosure_end"]
-        box(shapes, "li1", li_x0, bar_licon_y0, li_x1, bar_licon_y1)
-        mcons = spread(li_x0, li_x1, R["mcon"], tech.BAR_MCON_PITCH)
-        for low in mcons:
-            box(shapes, "mcon", low, bar_licon_y0, low + R["mcon"], bar_licon_y1)
-        met1_x0 = min(mcons[0] - R["met1_mcon_enclosure_end"], centre - tech.VIA1_PAD // 2)
-        met1_x1 = max(mcons[-1] + R["mcon"] + R["met1_mcon_enclosure_end"], centre + tech.VIA1_PAD // 2)
-        run.bar = (met1_x0, bar_met1[0], met1_x1, bar_met1[1])
-        box(shapes, "met1", *run.bar)
-        licon_span[0] = lows[0] if licon_span[0] is None else min(licon_span[0], lows[0])
-        licon_span[1] = lows[-1] + licon if licon_span[1] is None else max(licon_span[1], lows[-1] + licon)
-    if geometry.runs:
-        npc = R["npc_licon_enclosure"]
-        box(shapes, "npc", licon_span[0] - npc, bar_licon_y0 - npc, licon_span[1] + npc, bar_licon_y1 + npc)
+        box(geometry.shapes, "hvntm", -tip, -tip, geometry.length + tip, width + tip)
     return geometry
 
 

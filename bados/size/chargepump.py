@@ -58,11 +58,6 @@ class Mirror:
         return self.fingers * self.finger_width * self.length
 
 
-def read_pelgrom(path, model):
-    """Mismatch of a pair of like devices at each fitted width and length"""
-    return read_grid(path, model)
-
-
 def current_sigma(gm_id, sigma_vt, sigma_beta):
     """Relative current sigma of one device from the pair sigmas in V and as a fraction, hence sqrt 2"""
     return math.hypot(gm_id * sigma_vt, sigma_beta) / math.sqrt(2.0)
@@ -368,7 +363,7 @@ def size(spec, lut_dir, pelgrom_path):
     ptable = load_table(pmodel, corner, lut_dir)
     nhot = load_table(nmodel, hot, lut_dir)
     phot = load_table(pmodel, hot, lut_dir)
-    pelgrom_n, pelgrom_p = read_pelgrom(pelgrom_path, nmodel), read_pelgrom(pelgrom_path, pmodel)
+    pelgrom_n, pelgrom_p = read_grid(pelgrom_path, nmodel), read_grid(pelgrom_path, pmodel)
     current, reference = pump["current_ua"] * 1e-6, pump["reference_ua"] * 1e-6
     bias_current = bias["current_ua"] * 1e-6
     ratio = reference_ratio(spec)
