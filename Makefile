@@ -17,7 +17,6 @@ BADOS = PYTHONPATH=$(HERE) $(PYTHON) -m bados
 # Parallel ngspice runs of the tables and the Pelgrom fit
 JOBS ?= $(shell nproc)
 
-BLOCK = chargepump
 DEVICES = nfet_01v8 pfet_01v8 nfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5
 CORNERS = tt ss_hot ff_cold sf fs
 LIMITS_FILE = signoff/sampler.limits.toml
@@ -28,19 +27,23 @@ CLI_SOURCES = bados/__init__.py bados/__main__.py bados/cli.py bados/errors.py
 LUT_SOURCES = $(CLI_SOURCES) bados/files.py bados/kit.py bados/spice.py bados/lut.py
 PELGROM_SOURCES = $(LUT_SOURCES) bados/pelgrom.py
 SIZES_SOURCES = $(CLI_SOURCES) bados/files.py bados/sizes.py
-SIZE_SOURCES = $(PELGROM_SOURCES) $(SIZES_SOURCES) $(wildcard bados/size/*.py)
+SIZE_SOURCES = $(PELGROM_SOURCES) $(SIZES_SOURCES) bados/size/__init__.py
 SCHEMATIC_SOURCES = $(SIZES_SOURCES) bados/xschem.py
 LAYOUT_SOURCES = $(SIZES_SOURCES) $(wildcard bados/layout/*.py)
 PEX_SOURCES = $(SIZES_SOURCES) bados/pex.py
 
 # Build products
+# calamp's sizer also writes its subcell ota, which has a layout of its own
 LUT_FILES = $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/lut/$(device)_$(corner).npz))
 PELGROM_FILE = build/lut/pelgrom.json
-SIZES_FILE = build/sizes/$(BLOCK).toml
-SCHEMATIC_FILES = build/xschem/$(BLOCK).sch build/xschem/$(BLOCK).sym
-NETLIST_FILE = build/netlist/$(BLOCK).spice
-GDS_FILE = build/gds/$(BLOCK).gds
-PEX_FILE = build/pex/$(BLOCK).spice
+CP_SIZES = build/sizes/chargepump.toml
+CALAMP_SIZES = build/sizes/calamp.toml build/sizes/ota.toml
+SIZES_FILES = $(CP_SIZES) $(CALAMP_SIZES)
+CP_SCHEMATIC = build/xschem/chargepump.sch build/xschem/chargepump.sym build/netlist/chargepump.spice
+CALAMP_SCHEMATIC = build/xschem/calamp.sch build/xschem/calamp.sym build/xschem/ota.sch build/xschem/ota.sym \
+	build/netlist/calamp.spice build/netlist/ota.spice
+GDS_FILES = build/gds/chargepump.gds build/gds/ota.gds
+PEX_FILE = build/pex/chargepump.spice
 
 # A failed step leaves no half-written file behind
 .DELETE_ON_ERROR:
@@ -95,35 +98,42 @@ pelgrom: $(PELGROM_FILE)
 $(PELGROM_FILE): $(PELGROM_SOURCES) $(LIMITS_FILE) FORCE | $(VENV_STAMP)
 	$(BADOS) pelgrom --devices $(DEVICES) --jobs $(JOBS) --out $@
 
-# Sizes, schematic, netlist and layout of the block
-sizes: $(SIZES_FILE)
+# Sizes, schematics, netlists and layouts of the blocks
+sizes: $(SIZES_FILES)
 
-$(SIZES_FILE): spec/$(BLOCK).toml $(LIMITS_FILE) $(SIZE_SOURCES) $(LUT_FILES) $(PELGROM_FILE) | $(VENV_STAMP)
-	$(BADOS) size $(BLOCK) --spec spec/$(BLOCK).toml --lut build/lut --out $@
+$(CP_SIZES): spec/chargepump.toml $(LIMITS_FILE) $(SIZE_SOURCES) bados/size/chargepump.py $(LUT_FILES) $(PELGROM_FILE) | $(VENV_STAMP)
+	$(BADOS) size chargepump --spec spec/chargepump.toml --lut build/lut --out $@
 
-schematic: $(SCHEMATIC_FILES) $(NETLIST_FILE)
+$(CALAMP_SIZES) &: spec/calamp.toml $(LIMITS_FILE) $(SIZE_SOURCES) bados/size/calamp.py $(LUT_FILES) $(PELGROM_FILE) | $(VENV_STAMP)
+	$(BADOS) size calamp --spec spec/calamp.toml --lut build/lut --out build/sizes/calamp.toml
 
-$(SCHEMATIC_FILES) $(NETLIST_FILE) &: $(SIZES_FILE) $(SCHEMATIC_SOURCES) | $(VENV_STAMP)
-	$(BADOS) schematic $(BLOCK) --sizes $(SIZES_FILE) --sch-dir build/xschem --netlist-dir build/netlist
+schematic: $(CP_SCHEMATIC) $(CALAMP_SCHEMATIC)
 
-layout: $(GDS_FILE)
+$(CP_SCHEMATIC) &: $(CP_SIZES) $(SCHEMATIC_SOURCES) | $(VENV_STAMP)
+	$(BADOS) schematic chargepump --sizes $(CP_SIZES) --sch-dir build/xschem --netlist-dir build/netlist
 
-$(GDS_FILE): $(SIZES_FILE) $(LAYOUT_SOURCES) | $(VENV_STAMP)
-	$(BADOS) layout $(BLOCK) --sizes $(SIZES_FILE) --out $@
+$(CALAMP_SCHEMATIC) &: $(CALAMP_SIZES) $(SCHEMATIC_SOURCES) | $(VENV_STAMP)
+	$(BADOS) schematic ota --sizes build/sizes/ota.toml --sch-dir build/xschem --netlist-dir build/netlist
+	$(BADOS) schematic calamp --sizes build/sizes/calamp.toml --sch-dir build/xschem --netlist-dir build/netlist
 
-# Magic's extraction with the fingers of each device merged, which the sign-off simulates
+layout: $(GDS_FILES)
+
+build/gds/%.gds: build/sizes/%.toml $(LAYOUT_SOURCES) | $(VENV_STAMP)
+	$(BADOS) layout $* --sizes $< --out $@
+
+# Magic's extraction of the pump with the fingers of each device merged, which the sign-off simulates
 pex: $(PEX_FILE)
 
-$(PEX_FILE): $(GDS_FILE) $(SIZES_FILE) $(PEX_SOURCES) | $(VENV_STAMP)
-	$(BADOS) pex $(BLOCK) --gds $(GDS_FILE) --sizes $(SIZES_FILE) --out $@
+$(PEX_FILE): build/gds/chargepump.gds $(CP_SIZES) $(PEX_SOURCES) | $(VENV_STAMP)
+	$(BADOS) pex chargepump --gds build/gds/chargepump.gds --sizes $(CP_SIZES) --out $@
 
 views: sizes schematic layout pex
 
 # Refresh the committed views from the build
-design: $(SIZES_FILE) $(SCHEMATIC_FILES)
+design: $(SIZES_FILES) $(CP_SCHEMATIC) $(CALAMP_SCHEMATIC)
 	mkdir -p design/sizes design/xschem
-	cp $(SIZES_FILE) design/sizes/$(BLOCK).toml
-	cp $(SCHEMATIC_FILES) design/xschem/
+	cp $(SIZES_FILES) design/sizes/
+	cp $(filter %.sch %.sym,$(CP_SCHEMATIC) $(CALAMP_SCHEMATIC)) design/xschem/
 
 # The sign-off takes every core, whatever JOBS says
 signoff: views
