@@ -2,6 +2,7 @@
 
 import math
 import numbers
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,6 +27,13 @@ CAPACITOR_MODELS = ("cap_mim_m3_1",)
 # plate sides, um, that the MIM template draws
 PLATE_MIN = 2.0
 PLATE_MAX = 30.0
+
+INSTANCE_FIELDS = ("name", "cell", "pins", "role")
+INSTANCE_KINDS = {"name": "text", "cell": "text"}
+PIN_KIND = "a table of port names to net names, each a text string"
+
+# TOML keys that need no quotes
+BARE_KEY = re.compile(r"[A-Za-z0-9_-]+\Z")
 
 
 @dataclass
@@ -69,12 +77,21 @@ class Capacitor:
 
 
 @dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+    role: str = ""
+
+
+@dataclass
 class Sizes:
     name: str
     ports: list
     devices: list
     prediction: dict = field(default_factory=dict)
     capacitors: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
     def device(self, name):
         for device in self.devices:
@@ -88,13 +105,19 @@ class Sizes:
                 return capacitor
         raise BadosError(f"cell {self.name} has no capacitor {name}")
 
+    def instance(self, name):
+        for instance in self.instances:
+            if instance.name == name:
+                return instance
+        raise BadosError(f"cell {self.name} has no instance {name}")
+
 
 def read_sizes(path):
     path = Path(path)
     data = read_toml(path, "sizes file", "run bados size")
     where = f"sizes file {path}"
 
-    unknown = sorted(set(data) - {"cell", "device", "capacitor", "prediction"})
+    unknown = sorted(set(data) - {"cell", "device", "capacitor", "instance", "prediction"})
     if unknown:
         raise BadosError(f"{where} has unknown tables {', '.join(unknown)}")
     cell = data.get("cell")
@@ -116,8 +139,14 @@ def read_sizes(path):
         raise BadosError(f"{where}: capacitors must be [[capacitor]] entries")
     capacitors = [read_capacitor(where, number, entry) for number, entry in enumerate(entries, start=1)]
 
-    # devices and capacitors share one set of instance names
+    entries = data.get("instance", [])
+    if not isinstance(entries, list):
+        raise BadosError(f"{where}: instances must be [[instance]] entries")
+    instances = [read_instance(where, number, entry) for number, entry in enumerate(entries, start=1)]
+
+    # devices, capacitors and instances share one set of names
     names = [device.name for device in devices] + [capacitor.name for capacitor in capacitors]
+    names += [instance.name for instance in instances]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise BadosError(f"{where} names a device twice: {', '.join(twice)}")
@@ -128,7 +157,7 @@ def read_sizes(path):
     for key, value in prediction.items():
         if not valid("number", value):
             raise BadosError(f"{where}: [prediction] {key} = {value!r} must be {KINDS['number']}")
-    return Sizes(cell["name"], list(cell["ports"]), devices, dict(prediction), capacitors)
+    return Sizes(cell["name"], list(cell["ports"]), devices, dict(prediction), capacitors, instances)
 
 
 def check_entry(where, what, number, entry, fields, kinds):
@@ -171,6 +200,18 @@ def read_capacitor(where, number, entry):
     return Capacitor(**{key: entry[key] for key in CAPACITOR_FIELDS if key in entry})
 
 
+def read_instance(where, number, entry):
+    """One [[instance]] entry: name, cell, a table of pins and an optional role"""
+    label = check_entry(where, "instance", number, entry, INSTANCE_FIELDS, INSTANCE_KINDS)
+    pins = entry.get("pins")
+    if pins is None:
+        raise BadosError(f"{where}: {label} lacks pins ({PIN_KIND})")
+    if not isinstance(pins, dict) or not pins \
+            or not all(valid("text", port) and valid("text", net) for port, net in pins.items()):
+        raise BadosError(f"{where}: {label} has pins = {pins!r}, which must be {PIN_KIND}")
+    return Instance(entry["name"], entry["cell"], dict(pins), entry.get("role", ""))
+
+
 def format_value(value):
     if isinstance(value, bool):
         return "true" if value else "false"
@@ -183,6 +224,10 @@ def format_value(value):
         return f'"{escaped}"'
     if isinstance(value, (list, tuple)):
         return "[" + ", ".join(format_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        items = [f"{key if BARE_KEY.match(key) else format_value(key)} = {format_value(item)}"
+                 for key, item in value.items()]
+        return "{" + ", ".join(items) + "}"
     raise TypeError(f"cannot write {value!r} to TOML")
 
 
@@ -198,6 +243,11 @@ def write_sizes(path, sizes, header):
         lines.append("[[capacitor]]")
         for key in CAPACITOR_FIELDS:
             lines.append(f"{key} = {format_value(getattr(capacitor, key))}")
+        lines.append("")
+    for instance in sizes.instances:
+        lines.append("[[instance]]")
+        for key in INSTANCE_FIELDS:
+            lines.append(f"{key} = {format_value(getattr(instance, key))}")
         lines.append("")
     if sizes.prediction:
         lines.append("[prediction]")

@@ -26,6 +26,9 @@ CAPACITOR_ATTRIBUTES = ("W", "L", "MF", "model", "spiceprefix")
 
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
+# xschem's own symbols that a schematic places; a cell of that name would shadow them
+DRAWING_SYMBOLS = ("lab_pin", "ipin", "opin", "iopin")
+
 # drawing grid, in xschem units
 PORT_PITCH = 40
 COLUMN_LEFT = 400
@@ -33,6 +36,9 @@ COLUMN_PITCH = 480
 ROW_PITCH = 160
 LEAD = 20
 BODY_LEAD = 110
+SYMBOL_HALF_WIDTH = 80
+# room left of a subcell symbol for its input pins and labels
+SYMBOL_CLEARANCE = 160
 
 # relative difference allowed between a netlist value and the sizes
 TOLERANCE = 1e-9
@@ -43,7 +49,8 @@ def add_parser(subparsers):
         "schematic",
         help="write the xschem schematic of a block and netlist it",
         description="Writes BLOCK.sch and BLOCK.sym from a sizes file, then netlists the "
-        "schematic with xschem into BLOCK.spice.",
+        "schematic with xschem into BLOCK.spice. A cell that BLOCK places as an [[instance]] is read "
+        "from CELL.toml beside the sizes file and drawn first into the same folder.",
     )
     parser.add_argument("block", help="cell name, such as chargepump")
     parser.add_argument("--sizes", help="sizes file (default build/sizes/BLOCK.toml)")
@@ -57,23 +64,28 @@ def run(args):
     cell = read_sizes(sizes_path)
     if cell.name != args.block:
         raise BadosError(f"{sizes_path} sizes cell {cell.name}, not {args.block}")
+    cells = read_subcells(sizes_path, cell)
 
     kit = kit_root()
-    symbols = {model: read_symbol(kit, model) for model in sorted({device.model for device in cell.devices})}
-    for model in sorted({capacitor.model for capacitor in cell.capacitors}):
-        symbols[model] = read_symbol(kit, model, PLATE_PINS.values(), CAPACITOR_ATTRIBUTES)
-
     sch_dir = Path(args.sch_dir)
     sch_dir.mkdir(parents=True, exist_ok=True)
-    schematic_path = sch_dir / f"{cell.name}.sch"
-    symbol_path = sch_dir / f"{cell.name}.sym"
-    write_text(schematic_path, schematic_text(cell, symbols))
-    write_text(symbol_path, symbol_text(cell))
-    print(f"bados schematic: wrote {schematic_path} and {symbol_path}")
+
+    # subcells first, so that every symbol is in place before its parent is netlisted
+    for drawn in list(cells.values()) + [cell]:
+        schematic_path = sch_dir / f"{drawn.name}.sch"
+        symbol_path = sch_dir / f"{drawn.name}.sym"
+        write_text(schematic_path, schematic_text(drawn, kit_symbols(kit, drawn), cells))
+        write_text(symbol_path, symbol_text(drawn, cells))
+        print(f"bados schematic: wrote {schematic_path} and {symbol_path}")
 
     netlist_path = make_netlist(schematic_path, Path(args.netlist_dir), kit)
-    check_netlist(netlist_path, cell)
+    check_netlist(netlist_path, cell, cells)
+    if cells:
+        check_sources(netlist_path, sch_dir)
     counts = f"{len(cell.devices)} devices" + (f", {len(cell.capacitors)} capacitors" if cell.capacitors else "")
+    if cell.instances:
+        noun = "instance" if len(cell.instances) == 1 else "instances"
+        counts += f", {len(cell.instances)} {noun} of {', '.join(sorted(cells))}"
     print(f"bados schematic: wrote {netlist_path} ({counts})")
 
 
@@ -85,6 +97,8 @@ def read_sizes(path):
     where = f"sizes file {path}"
     if not isinstance(cell.name, str) or not NAME_PATTERN.match(cell.name):
         raise BadosError(f"{where}: cell name {cell.name!r} is not a plain name")
+    if cell.name in DRAWING_SYMBOLS:
+        raise BadosError(f"{where}: cell name {cell.name} is taken by an xschem symbol")
     if not cell.ports:
         raise BadosError(f"{where}: the cell has no ports")
     for port in cell.ports:
@@ -107,14 +121,74 @@ def read_sizes(path):
                 raise BadosError(f"{where}: {capacitor.name} {key} {value!r} is not a plain name")
         if capacitor.group and not NAME_PATTERN.match(capacitor.group):
             raise BadosError(f"{where}: {capacitor.name} group {capacitor.group!r} is neither empty nor a plain name")
+    for instance in cell.instances:
+        for key in ("name", "cell"):
+            value = getattr(instance, key)
+            if not NAME_PATTERN.match(value):
+                raise BadosError(f"{where}: instance {instance.name} {key} {value!r} is not a plain name")
+        for port, net in instance.pins.items():
+            for value in (port, net):
+                if not NAME_PATTERN.match(value):
+                    raise BadosError(f"{where}: instance {instance.name} pin {port} = {net!r}: "
+                                     f"{value!r} is not a plain name")
+        if instance.name[0] not in "Xx":
+            raise BadosError(f"{where}: instance {instance.name} must begin with X, as a SPICE subckt call does")
+        if instance.cell == cell.name:
+            raise BadosError(f"{where}: instance {instance.name} places cell {cell.name} inside itself")
 
-    # every port must reach a device or a capacitor
+    # SPICE names ignore case, and xschem puts X before a device name
+    netlisted = ["X" + part.name for part in cell.devices + cell.capacitors]
+    for instance in cell.instances:
+        same = [name for name in netlisted if name.lower() == instance.name.lower()]
+        if same:
+            raise BadosError(f"{where}: instance {instance.name} and device {same[0][1:]} "
+                             f"both netlist as {instance.name}")
+        netlisted.append(instance.name)
+
+    # every port must reach a device, a capacitor or an instance
     nets = {getattr(device, terminal) for device in cell.devices for terminal in TERMINALS}
     nets |= {getattr(capacitor, plate) for capacitor in cell.capacitors for plate in PLATES}
+    nets |= {net for instance in cell.instances for net in instance.pins.values()}
     for port in cell.ports:
         if port not in nets:
             raise BadosError(f"{where}: port {port} connects to no device")
     return cell
+
+
+def read_subcells(sizes_path, cell):
+    """Sizes of every cell below cell, by name and deepest first, each read from the folder of sizes_path"""
+    folder = Path(sizes_path).parent
+    cells = {}
+
+    def visit(parent, where, chain):
+        for instance in parent.instances:
+            if instance.cell in chain:
+                raise BadosError(f"{where}: instance {instance.name} places cell {instance.cell}, "
+                                 f"which contains {parent.name}")
+            if instance.cell not in cells:
+                path = folder / f"{instance.cell}.toml"
+                print(f"bados schematic: reading cell {instance.cell} from {path}")
+                subcell = read_sizes(path)
+                if subcell.name != instance.cell:
+                    raise BadosError(f"{path} sizes cell {subcell.name}, not {instance.cell}")
+                visit(subcell, f"sizes file {path}", chain + [subcell.name])
+                cells[subcell.name] = subcell
+            check_pins(where, instance, cells[instance.cell])
+
+    visit(cell, f"sizes file {sizes_path}", [cell.name])
+    return cells
+
+
+def check_pins(where, instance, subcell):
+    """The pins of an instance must be exactly the ports of its cell."""
+    unknown = [pin for pin in instance.pins if pin not in subcell.ports]
+    if unknown:
+        raise BadosError(f"{where}: instance {instance.name} has pins {', '.join(unknown)}, which are not ports "
+                         f"of cell {subcell.name} ({' '.join(subcell.ports)})")
+    missing = [port for port in subcell.ports if port not in instance.pins]
+    if missing:
+        raise BadosError(f"{where}: instance {instance.name} lacks pins {', '.join(missing)} "
+                         f"of cell {subcell.name}")
 
 
 def format_number(value):
@@ -131,6 +205,14 @@ def kit_root():
     if not (Path(root) / KIT_SYMBOLS).is_dir():
         raise BadosError(f"no xschem symbols of the kit in {Path(root) / KIT_SYMBOLS}")
     return Path(root)
+
+
+def kit_symbols(kit, cell):
+    """Kit symbol of every model in the cell"""
+    symbols = {model: read_symbol(kit, model) for model in sorted({device.model for device in cell.devices})}
+    for model in sorted({capacitor.model for capacitor in cell.capacitors}):
+        symbols[model] = read_symbol(kit, model, PLATE_PINS.values(), CAPACITOR_ATTRIBUTES)
+    return symbols
 
 
 def read_symbol(kit, model, pin_names=SYMBOL_PINS.values(), needed=SYMBOL_ATTRIBUTES):
@@ -164,20 +246,33 @@ def read_symbol(kit, model, pin_names=SYMBOL_PINS.values(), needed=SYMBOL_ATTRIB
 
 # Schematic
 
-def port_direction(port, devices):
-    """ipin, opin or iopin for a port, from the MOS terminals it reaches; capacitor plates do not count."""
+def port_direction(port, devices, pins=()):
+    """ipin, opin or iopin for a port, from the MOS terminals and the kinds of instance pins it reaches;
+    capacitor plates do not count."""
     terminals = {(device.model, terminal) for device in devices for terminal in TERMINALS
                  if getattr(device, terminal) == port}
     kinds = {terminal for _, terminal in terminals}
-    if "body" in kinds:
+    pins = set(pins)
+    if "body" in kinds or "iopin" in pins:
         return "iopin"
-    if kinds == {"gate"}:
+    if (kinds or pins) and kinds <= {"gate"} and pins <= {"ipin"}:
         return "ipin"
     drain_models = {model for model, terminal in terminals if terminal == "drain"}
-    if kinds == {"drain"} and any(model.startswith("nfet") for model in drain_models) \
-            and any(model.startswith("pfet") for model in drain_models):
+    driven = "opin" in pins or (any(model.startswith("nfet") for model in drain_models)
+                                and any(model.startswith("pfet") for model in drain_models))
+    if kinds <= {"drain"} and pins <= {"opin"} and driven:
         return "opin"
     return "iopin"
+
+
+def port_kinds(cell, cells):
+    """Kind of each port of cell, in port order; cells holds the sizes of its subcells by name."""
+    pins = {}
+    for instance in cell.instances:
+        subcell = cells[instance.cell]
+        for port, kind in zip(subcell.ports, port_kinds(subcell, cells)):
+            pins.setdefault(instance.pins[port], []).append(kind)
+    return [port_direction(port, cell.devices, pins.get(port, ())) for port in cell.ports]
 
 
 def columns(devices):
@@ -193,7 +288,7 @@ def columns(devices):
     return result
 
 
-def schematic_text(cell, symbols):
+def schematic_text(cell, symbols, cells=None):
     lines = [
         f"v {{xschem version={XSCHEM_VERSION} file_version=1.2",
         f"* Written by bados schematic {cell.name}. Run it again rather than edit this file.",
@@ -219,8 +314,7 @@ def schematic_text(cell, symbols):
     # title and ports
     lines.append(f"T {{{cell.name}}} 0 -200 0 0 0.6 0.6 {{}}")
     lines.append("T {ports} -40 -80 0 0 0.4 0.4 {}")
-    for index, port in enumerate(cell.ports):
-        kind = port_direction(port, cell.devices)
+    for index, (port, kind) in enumerate(zip(cell.ports, port_kinds(cell, cells or {}))):
         lines.append(f"C {{{kind}.sym}} 0 {index * PORT_PITCH} 0 0 "
                      f"{{name=p{index + 1} lab={port} sim_pinnumber={index + 1}}}")
 
@@ -271,19 +365,53 @@ def schematic_text(cell, symbols):
                     end_y = pin_y - LEAD if pin_y < y else pin_y + LEAD
                     wire(pin_x, pin_y, pin_x, end_y, net)
                     label(pin_x, end_y, net, 1)
+
+    # instances of subcells in a column of their own, each pin led out to its net label
+    if cell.instances:
+        x = COLUMN_LEFT + len(columns(cell.devices + cell.capacitors)) * COLUMN_PITCH + SYMBOL_CLEARANCE
+        lines.append(f"T {{instances}} {x - 60} -80 0 0 0.4 0.4 {{}}")
+        y = 0
+        for instance in cell.instances:
+            subcell = cells[instance.cell]
+            top, bottom, pins = symbol_pins(subcell.ports, port_kinds(subcell, cells))
+            y -= top
+            lines.append(f"C {{{subcell.name}.sym}} {x} {y} 0 0 {{name={instance.name}}}")
+            for port in subcell.ports:
+                net = instance.pins[port]
+                pin_x, pin_y = pins[port]
+                pin_x += x
+                pin_y += y
+                end_x = pin_x - LEAD if pin_x < x else pin_x + LEAD
+                wire(pin_x, pin_y, end_x, pin_y, net)
+                label(end_x, pin_y, net, 0 if pin_x < x else 1)
+            y += bottom + ROW_PITCH
     return "\n".join(lines) + "\n"
 
 
-def symbol_text(cell):
-    """A box symbol with inputs on the left and the other ports on the right."""
-    ports = cell.ports
-    kinds = [port_direction(port, cell.devices) for port in ports]
+def symbol_box(ports, kinds):
+    """Top and bottom of the symbol box, and the ports on its left and on its right"""
     left = [port for port, kind in zip(ports, kinds) if kind == "ipin"]
     right = [port for port, kind in zip(ports, kinds) if kind != "ipin"]
     rows = max(len(left), len(right))
-    half_width = 80
     top = -20 * ((rows + 1) // 2) - 20
     bottom = top + 20 * (rows + 1)
+    return top, bottom, left, right
+
+
+def symbol_pins(ports, kinds):
+    """Top and bottom of the symbol box, and the centre of each pin, as symbol_text draws them"""
+    top, bottom, left, right = symbol_box(ports, kinds)
+    pins = {port: (-SYMBOL_HALF_WIDTH - 20, top + 20 * (left.index(port) + 1)) for port in left}
+    pins.update({port: (SYMBOL_HALF_WIDTH + 20, top + 20 * (right.index(port) + 1)) for port in right})
+    return top, bottom, pins
+
+
+def symbol_text(cell, cells=None):
+    """A box symbol with inputs on the left and the other ports on the right."""
+    ports = cell.ports
+    kinds = port_kinds(cell, cells or {})
+    top, bottom, left, right = symbol_box(ports, kinds)
+    half_width = SYMBOL_HALF_WIDTH
     lines = [
         f"v {{xschem version={XSCHEM_VERSION} file_version=1.2",
         f"* Written by bados schematic {cell.name}. Run it again rather than edit this file.",
@@ -330,9 +458,15 @@ def write_text(path, text):
 # Netlist
 
 def xschem_command(schematic_path, netlist_dir, kit):
+    # The schematic's own folder goes first in the search path, so that a subcell symbol and
+    # schematic are found there before any of the same name in the kit's libraries.
+    folder = str(schematic_path.parent.resolve())
+    if any(character in folder for character in ':{}\\"'):
+        raise BadosError(f"the schematic folder {folder} holds a character that the xschem search path cannot take")
     return [
         "xschem", "-n", "-s", "-q", "-x",
-        "--tcl", "set top_is_subckt 1; set undo_type memory",
+        "--tcl", f"set top_is_subckt 1; set undo_type memory; "
+                 f"set XSCHEM_LIBRARY_PATH [join [list {{{folder}}} $XSCHEM_LIBRARY_PATH] :]",
         "--rcfile", str(kit / KIT_RCFILE),
         "-o", str(netlist_dir.resolve()),
         "-N", f"{schematic_path.stem}.spice",
@@ -371,48 +505,61 @@ def join_lines(text):
     return lines
 
 
-def read_netlist(path):
-    """The subckt of a netlist: name, ports and instance lines."""
+def read_subckts(path):
+    """Every subckt of a netlist in file order: name, ports, instance lines and the schematic xschem named."""
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise BadosError(f"netlist {path} not found") from None
 
+    subckts = []
     subckt = None
-    instances = []
-    ended = False
+    source = None
     for line in join_lines(text):
         lower = line.lower()
         if not line or line.startswith("*"):
             if "is missing" in lower:
                 raise BadosError(f"{path}: {line.lstrip('* ')}")
+            if lower.startswith("** sch_path:"):
+                source = line.split(":", 1)[1].strip()
             continue
         if lower.startswith((".lib", ".include", ".inc ")):
             raise BadosError(f"{path}: the netlist loads models ({line})")
         if lower.startswith(".subckt"):
             if subckt is not None:
-                raise BadosError(f"{path}: more than one .subckt")
+                raise BadosError(f"{path}: .subckt inside .subckt {subckt['name']}")
             words = line.split()
             if len(words) < 2:
                 raise BadosError(f"{path}: .subckt line without a name")
-            subckt = {"name": words[1], "ports": words[2:]}
+            if any(done["name"] == words[1] for done in subckts):
+                raise BadosError(f"{path}: .subckt {words[1]} is defined twice")
+            subckt = {"name": words[1], "ports": words[2:], "instances": [], "source": source}
+            source = None
             continue
         if lower.startswith(".ends"):
-            if subckt is None or ended:
+            if subckt is None:
                 raise BadosError(f"{path}: .ends without .subckt")
-            ended = True
+            subckts.append(subckt)
+            subckt = None
             continue
-        if subckt is None or ended:
+        if subckt is None:
             raise BadosError(f"{path}: line outside the subckt: {line}")
-        instances.append(parse_instance(path, line))
+        subckt["instances"].append(parse_instance(path, line))
 
-    if subckt is None:
-        raise BadosError(f"{path}: no .subckt")
-    if not ended:
+    if subckt is not None:
         raise BadosError(f"{path}: .subckt {subckt['name']} has no .ends")
-    subckt["instances"] = instances
-    return subckt
+    if not subckts:
+        raise BadosError(f"{path}: no .subckt")
+    return subckts
+
+
+def read_netlist(path):
+    """The one subckt of a flat netlist: name, ports and instance lines."""
+    subckts = read_subckts(path)
+    if len(subckts) > 1:
+        raise BadosError(f"{path}: more than one .subckt")
+    return subckts[0]
 
 
 def parse_instance(path, line):
@@ -464,18 +611,60 @@ def check_instance(path, found, name, nets, model, sizes, multiplier, problems):
             problems.append(f"{name} {key}={instance['parameters'][key]}, expected {multiplier}")
 
 
-def check_netlist(path, cell):
-    """Holds a netlist to the sizes it was drawn from."""
-    subckt = read_netlist(path)
+def check_netlist(path, cell, cells=None):
+    """Holds a netlist to the sizes it was drawn from: the top subckt to cell, and each subckt below it
+    to the sizes of its own cell in cells. Returns the top subckt."""
+    if not cell.instances:
+        subckt = read_netlist(path)
+        check_subckt(path, path, subckt, cell, {})
+        return subckt
+
+    cells = cells or {}
+    needed = [cell.name]
+    for name in needed:
+        drawn = cell if name == cell.name else cells.get(name)
+        if drawn is None:
+            raise BadosError(f"no sizes of cell {name} to check {path} against")
+        needed += [instance.cell for instance in drawn.instances if instance.cell not in needed]
+
+    subckts = read_subckts(path)
+    if subckts[0]["name"] != cell.name:
+        raise BadosError(f"{path}: .subckt {subckts[0]['name']} comes first, expected {cell.name}")
+    names = [subckt["name"] for subckt in subckts]
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise BadosError(f"{path}: no .subckt {', '.join(missing)}")
+    extra = [name for name in names if name not in needed]
+    if extra:
+        raise BadosError(f"{path}: .subckt {', '.join(extra)} is not in the sizes")
+    for subckt in subckts:
+        drawn = cell if subckt["name"] == cell.name else cells[subckt["name"]]
+        check_subckt(path, f"{path} .subckt {drawn.name}", subckt, drawn, cells)
+    return subckts[0]
+
+
+def check_sources(path, folder):
+    """Each subckt of a netlist must come from the schematic of its own name in folder."""
+    for subckt in read_subckts(path):
+        expected = (Path(folder) / f"{subckt['name']}.sch").resolve()
+        if subckt["source"] is None:
+            raise BadosError(f"{path}: .subckt {subckt['name']} names no schematic")
+        if Path(subckt["source"]).resolve() != expected:
+            raise BadosError(f"{path}: .subckt {subckt['name']} was drawn from {subckt['source']}, "
+                             f"not from {expected}")
+
+
+def check_subckt(path, where, subckt, cell, cells):
+    """One subckt against the sizes of its cell; where names it in messages."""
     if subckt["name"] != cell.name:
-        raise BadosError(f"{path}: .subckt {subckt['name']}, expected {cell.name}")
+        raise BadosError(f"{where}: .subckt {subckt['name']}, expected {cell.name}")
     if subckt["ports"] != cell.ports:
-        raise BadosError(f"{path}: ports {' '.join(subckt['ports'])}, expected {' '.join(cell.ports)}")
+        raise BadosError(f"{where}: ports {' '.join(subckt['ports'])}, expected {' '.join(cell.ports)}")
 
     found = {}
     for instance in subckt["instances"]:
         if instance["name"] in found:
-            raise BadosError(f"{path}: {instance['name']} is listed twice")
+            raise BadosError(f"{where}: {instance['name']} is listed twice")
         found[instance["name"]] = instance
 
     problems = []
@@ -490,9 +679,27 @@ def check_netlist(path, cell):
         sizes = (("l", capacitor.length), ("w", capacitor.width), ("mf", capacitor.count))
         check_instance(path, found, "X" + capacitor.name, nets, capacitor.model, sizes, capacitor.count, problems)
         expected_names.add("X" + capacitor.name)
+    for instance in cell.instances:
+        check_subcell_instance(found, instance, cells[instance.cell], problems)
+        expected_names.add(instance.name)
     for name in found:
         if name not in expected_names:
             problems.append(f"{name} is not in the sizes file")
     if problems:
-        raise BadosError(f"{path} differs from the sizes:\n  " + "\n  ".join(problems))
+        raise BadosError(f"{where} differs from the sizes:\n  " + "\n  ".join(problems))
     return subckt
+
+
+def check_subcell_instance(found, instance, subcell, problems):
+    """Nets and cell of one netlisted subcell instance, its nets in the port order of the cell"""
+    line = found.get(instance.name)
+    if line is None:
+        problems.append(f"{instance.name} is missing")
+        return
+    nets = [instance.pins[port] for port in subcell.ports]
+    if line["nets"] != nets:
+        problems.append(f"{instance.name} nets {' '.join(line['nets'])}, expected {' '.join(nets)}")
+    if line["model"] != subcell.name:
+        problems.append(f"{instance.name} cell {line['model']}, expected {subcell.name}")
+    if line["parameters"]:
+        problems.append(f"{instance.name} has parameters {' '.join(sorted(line['parameters']))}, expected none")

@@ -20,12 +20,18 @@ TABLE_CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
 TABLES = [f"build/lut/{device}_{corner}.npz" for device in TABLE_DEVICES for corner in TABLE_CORNERS]
 FIT = "build/lut/pelgrom.json"
 SIZES = "build/sizes/chargepump.toml"
+CALAMP_SIZES = ["build/sizes/calamp.toml", "build/sizes/ota.toml"]
 SCHEMATIC = ["build/xschem/chargepump.sch", "build/xschem/chargepump.sym", "build/netlist/chargepump.spice"]
+CALAMP_SCHEMATIC = ["build/xschem/calamp.sch", "build/xschem/calamp.sym", "build/xschem/ota.sch",
+                    "build/xschem/ota.sym", "build/netlist/calamp.spice", "build/netlist/ota.spice"]
 GDS = "build/gds/chargepump.gds"
+OTA_GDS = "build/gds/ota.gds"
 PEX = "build/pex/chargepump.spice"
-PRODUCTS = TABLES + [FIT, SIZES] + SCHEMATIC + [GDS, PEX]
+PRODUCTS = TABLES + [FIT, SIZES] + CALAMP_SIZES + SCHEMATIC + CALAMP_SCHEMATIC + [GDS, OTA_GDS, PEX]
 
-STEPS = ["lut", "pelgrom", "size", "schematic", "layout", "pex"]
+# the pump's steps, then calamp's, whose schematic step netlists ota and calamp
+STEPS = ["lut", "pelgrom", "size", "size", "schematic", "schematic", "schematic", "layout", "layout", "pex"]
+SCHEMATIC_STEPS = ["schematic", "schematic", "schematic"]
 
 
 def make_environment():
@@ -149,13 +155,16 @@ def test_schematic_writer_leaves_tables(tmp_path):
 def test_table_code_reaches_views_through_sizes(tmp_path):
     tree = built_tree(tmp_path)
     touch(tree, "bados/lut.py")
-    reasons, steps = dry_run(tree, "views", "pelgrom")
-    assert steps == STEPS
+    # make -n does not carry a grouped target's remake on to what depends on it,
+    # so the steps come from a real make with the stand-in
+    reasons, _ = dry_run(tree, "views", "pelgrom")
     for target in (TABLES[0], FIT, SIZES):
         assert "bados/lut.py" in reasons[target], f"{target} does not follow bados/lut.py"
     assert reasons[SCHEMATIC[0]] == {SIZES}
     assert reasons[GDS] == {SIZES}
     assert reasons[PEX] == {GDS, SIZES}
+    assert stub_run(tree, "views", "pelgrom") == STEPS
+
 
 def test_table_step_runs_on_tables_newer_than_sources(tmp_path):
     tree = built_tree(tmp_path)
@@ -171,7 +180,7 @@ def test_untouched_tables_rebuild_nothing(tmp_path, jobs):
     tree = built_tree(tmp_path)
     assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "pelgrom"]
     touch(tree, "bados/xschem.py")
-    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "pelgrom", "schematic"]
+    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "pelgrom", *SCHEMATIC_STEPS]
     assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "pelgrom"]
 
 

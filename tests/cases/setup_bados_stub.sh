@@ -25,3 +25,8 @@ case $command in
         touch "$sch_dir/$block.sch" "$sch_dir/$block.sym" "$netlist_dir/$block.spice" ;;
     *) echo "setup_bados_stub: unknown command $command" >&2; exit 2 ;;
 esac
+
+# calamp's sizer also writes its subcell
+if [ "$command $block" = "size calamp" ]; then
+    touch "$(dirname "$out")/ota.toml"
+fi
