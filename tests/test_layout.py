@@ -483,12 +483,12 @@ def test_cli_exit_status(chargepump, tmp_path, capsys):
 def test_cell_without_a_generator_is_refused(tmp_path, capsys):
     # a sizes file of its own name, so only the missing generator can refuse it
     sizes = read_sizes(SMALL)
-    sizes.name = "ota"
-    write_sizes(tmp_path / "ota.toml", sizes, ["a cell without a generator"])
-    status = main(["layout", "ota", "--sizes", str(tmp_path / "ota.toml"), "--out", str(tmp_path / "ota.gds")])
+    sizes.name = "calamp"
+    write_sizes(tmp_path / "calamp.toml", sizes, ["a cell without a generator"])
+    status = main(["layout", "calamp", "--sizes", str(tmp_path / "calamp.toml"), "--out", str(tmp_path / "calamp.gds")])
     assert status == 2
-    assert "bados layout: error: cell 'ota' has no layout generator" in capsys.readouterr().err
-    assert not (tmp_path / "ota.gds").exists()
+    assert "bados layout: error: cell 'calamp' has no layout generator" in capsys.readouterr().err
+    assert not (tmp_path / "calamp.gds").exists()
 
 
 def test_every_template_draws_on_mapped_layers(tmp_path):

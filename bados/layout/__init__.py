@@ -5,7 +5,7 @@ from pathlib import Path
 from bados.errors import BadosError
 
 # Cells with a generator of their own
-GENERATORS = ("chargepump",)
+GENERATORS = ("chargepump", "ota")
 
 
 def add_parser(subparsers):
@@ -17,10 +17,14 @@ def add_parser(subparsers):
 
 
 def draw_layout(sizes, out_path):
-    """Draw sizes with the pump's mirrored floorplan and write the GDS; returns the CellLayout"""
-    from bados.layout import chargepump, gds
+    """Draw sizes with the floorplan of their cell and write the GDS; returns the CellLayout.
 
-    layout = chargepump.build(sizes)
+    The OTA has a floorplan of its own; every other cell takes the pump's mirrored one.
+    """
+    from bados.layout import chargepump, gds, ota
+
+    builder = ota.build if sizes.name == "ota" else chargepump.build
+    layout = builder(sizes)
     gds.export(layout.design, out_path, layout.names)
     return layout
 

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field, replace
 
 from bados.errors import BadosError
-from bados.layout import tech, templates
+from bados.layout import tech, templates, thick
 from bados.layout.mirror import Mirror
 from bados.layout.tech import RULES, TRACK_PITCH
 from bados.layout.templates import Gate, Island
@@ -15,6 +15,41 @@ AXIS_CLEARANCE = (tech.VIA1_PAD + R["met2_space"]) // 2   # of a track that shar
 WRAP_CHOICES = (1, 2, 3)                          # rows of a group on the axis
 SIDE_CHOICES = (1, 2, 3, 4, 5, 6, 7, 8, 10, 12)    # rows of a group beside the core
 BLOCK_ORDER = {"": 0, "outer": 1, "inner": 2}     # of devices in a mirrored row, outside in
+
+
+# Thin and thick oxide
+def mos_class(model):
+    if model in thick.THICK_CLASSES:
+        return thick.THICK_CLASSES[model]
+    return tech.mos_class(model)
+
+
+def is_thick(mos):
+    return mos.model in thick.THICK_CLASSES
+
+
+def island_gap(mos):
+    return thick.ISLAND_GAP if is_thick(mos) else tech.ISLAND_GAP
+
+
+def ring_edge(mos):
+    """From a ring's outer edge to the diffusion inside"""
+    return thick.EDGE if is_thick(mos) else EDGE
+
+
+def row_geometry(params):
+    if is_thick(mos_class(params["model"])):
+        return thick.row_geometry(params)
+    return templates.row_geometry(params)
+
+
+def row_tie(mos, width, narrowest):
+    """Least height from a tap rung up to the diffusion above it, and the row's extent"""
+    if is_thick(mos):
+        extent = thick.row_extent(width, narrowest)
+        return extent["tie"], extent
+    extent = templates.row_extent(width, narrowest)
+    return tech.TAP_HEIGHT + max(extent["below"], R["diff_tap_space"]), extent
 
 
 @dataclass
@@ -87,7 +122,7 @@ class Group:
 
     @property
     def polarity(self):
-        return tech.mos_class(self.model).polarity
+        return mos_class(self.model).polarity
 
 
 def parts_from_sizes(sizes):
@@ -99,7 +134,7 @@ def parts_from_sizes(sizes):
                 raise BadosError(f"device {device.name} has no {key}")
         if not isinstance(device.group, str):
             raise BadosError(f"device {device.name} has a group that is not a name")
-        tech.mos_class(device.model)
+        mos_class(device.model)
         parts.append(Part(device.name, device.model, device.drain, device.gate, device.source, device.body,
                           tech.nm(device.finger_width), tech.nm(device.length), device.fingers, device.group))
     return parts
@@ -116,7 +151,7 @@ def gate_positions(mos, islands):
     x = 0
     for index, island in enumerate(islands):
         if index:
-            x += tech.ISLAND_GAP
+            x += island_gap(mos)
         x += R["licon_diff_enclosure"] + R["licon"]
         for gate in island.gates:
             x += mos.gate_licon_space
@@ -184,7 +219,7 @@ class MatchedPlan:
         self.rail = rail
         self.source = parts[0].source
         self.length, self.width = parts[0].length, parts[0].width
-        self.mos = tech.mos_class(parts[0].model)
+        self.mos = mos_class(parts[0].model)
         self.pitch = gate_pitch(self.mos, self.length)
 
     def distribute(self, rows):
@@ -431,7 +466,7 @@ def mirrored_row(left, centre, rail, mirror):
     row stays a mirror image in its geometry.
     """
     model = (left + centre)[0].model
-    mos = tech.mos_class(model)
+    mos = mos_class(model)
     outer = chain(mos, left, rail)
     middle = chain(mos, centre, rail)
     inner = [reflected(island, mirror) for island in reversed(outer)]
@@ -487,7 +522,7 @@ def unmatched_rows(members, rail, mirror, count):
 
 def side_rows(members, rail, mirror, count):
     """The devices of one side of the axis in `count` rows, those nearest an output next to the bus"""
-    mos = tech.mos_class(members[0].model)
+    mos = mos_class(members[0].model)
     ordered = nearest_first(members, mirror)[::-1]
     count = max(1, min(count, sum(part.fingers for part in members)))
     return [Row(max(part.width for part in run), add_end_dummies(chain(mos, run, rail), rail))
@@ -647,7 +682,10 @@ def line_items(row, group):
     row.split = set()
     if mirror is None:
         return [(net,) for net in sd], [(net,) for net in gates]
-    geometry = templates.row_geometry(dict(row.params(group.rail, group.model), tie=0))
+    # the places along the row do not depend on the tap below, which a thick row keeps at its least
+    mos = mos_class(group.model)
+    tie = row_tie(mos, row.width, min(island.width or row.width for island in row.islands))[0] if is_thick(mos) else 0
+    geometry = row_geometry(dict(row.params(group.rail, group.model), tie=tie))
     centre = geometry.length / 2
     spots = {}
     for column in geometry.columns:
@@ -739,14 +777,15 @@ def stack_rows(group):
     rung = 0
     pattern = None
     for row, (sd, gates) in zip(group.rows, needs):
-        extent = templates.row_extent(row.width, min(island.width or row.width for island in row.islands))
+        tie, extent = row_tie(mos_class(group.model), row.width,
+                              min(island.width or row.width for island in row.islands))
         count_sd = most_sd if group.matched else len(sd)
         count_gates = most_gates if group.matched else len(gates)
         low = rung + tech.TAP_MET1[1] + R["met1_space"] + reach
         if pattern is not None:
             bottom = rung + pattern[0]
         else:
-            bottom = rung + tech.TAP_HEIGHT + max(extent["below"], R["diff_tap_space"])
+            bottom = rung + tie
             while len(lines_between(low, bottom + extent["bar_met1_bottom"] - R["met1_space"] - reach)) < count_sd:
                 bottom += TRACK_PITCH
         sd_lines = lines_between(low, bottom + extent["bar_met1_bottom"] - R["met1_space"] - reach)[::-1]
@@ -781,16 +820,16 @@ def stack_rows(group):
 
 def build_group(group):
     """Place the rows inside the ring; collect the met1 extensions and the tracks of the group"""
-    mos = tech.mos_class(group.model)
+    mos = mos_class(group.model)
     rail = group.rail
     group.extensions, group.tracks = [], []
     stack_rows(group)
     lengths = [row_length(mos, row.islands) for row in group.rows]
     longest = max(lengths)
-    group.width = longest + 2 * EDGE
+    group.width = longest + 2 * ring_edge(mos)
     for row, length in zip(group.rows, lengths):
-        row.x = EDGE + tech.snap((longest - length) / 2)
-        row.geometry = templates.row_geometry(row.params(rail, group.model))
+        row.x = ring_edge(mos) + tech.snap((longest - length) / 2)
+        row.geometry = row_geometry(row.params(rail, group.model))
 
     half_strip = tech.STRIP_WIDTH // 2
     reach = tech.VIA1_PAD // 2
