@@ -50,13 +50,20 @@ else
 end
 
 * differential loop gain, signed so that positive feedback at DC reads negative
-* The margin is measured only on a loop that starts above unity with the
+* A loop of the positive-feedback sign reads minus its gain's size in dB, so that
+* a latched loop whose gain is far below unity cannot read as a large positive
+* figure. The margin is measured only on a loop that starts above unity with the
 * negative-feedback sign, so that swapped inputs fail the gain row without an
 * ngspice error.
 if $closed = 1
   ac dec 100 0.1 10g
   let loop = (v(sensep) - v(sensem))/(v(inp) - v(inm))
-  let dc_gain_db = db(loop[0])*real(loop[0])/abs(real(loop[0]))
+  let loop_dc_db = db(loop[0])
+  if real(loop[0]) > 0
+    let dc_gain_db = loop_dc_db
+  else
+    let dc_gain_db = -abs(loop_dc_db)
+  end
   print dc_gain_db
   if dc_gain_db > 0
     let loop_db = db(loop)

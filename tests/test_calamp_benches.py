@@ -168,6 +168,17 @@ def test_ota_positive_feedback_reads_negative_gain(tmp_path):
     assert "error" not in log.lower()
 
 
+def test_ota_latched_loop_never_reads_positive(tmp_path):
+    print("a latched loop far below unity, of either sign")
+    for gain, expected in ((-1e-10, -200.0), (1e-10, -200.0)):
+        parameters = loop_parameters(diff={"diff_gain": gain, "diff_p2": 1e7})
+        figures, log = run_deck(tmp_path, "ota", LOOPS, dict(parameters, calibrate=1))
+        value = single(figures, "dc_gain_db")
+        assert value == pytest.approx(expected, abs=1e-3)
+        assert not {"pm_deg", "ugbw_mhz"} & set(figures)
+        assert "error" not in log.lower()
+
+
 def test_ota_margin_either_side_of_the_limit(tmp_path):
     bound = limit("ota_phase_margin", "min")
     for margin in (bound - 0.2, bound + 0.2):
