@@ -42,8 +42,9 @@ Cells
      - not built
    * - calamp
      - folded-cascode OTA with CMFB, T-switches, hold capacitors, hold
-       buffers and level shifter on the 3.3 V supply
-     - not built
+       buffers and level shifters on the 3.3 V supply
+     - sized and held to its rows on the schematic, its OTA drawn; see
+       :doc:`calamp`
 
 Rules for the parts not built yet
 ---------------------------------
@@ -58,9 +59,6 @@ plan leaves open. The parts must follow these rules when they are built.
   buffer per side, whose offset is counted in the residual budget, and the
   front-end benches load the strobe with the amplifier's input capacitance
   (S2).
-- calamp: while cal_en is low, C_o is held at the output common mode, for
-  example by shorting the two amplifier outputs (S1). cal_rst is level-shifted
-  to VDDH like cal_en (S4).
 - second delay range: with range_sel high the amplifier's transconductance
   drops to about a third, so that lambda stays below 0.3, and the range has its
   own residual budget (S5).

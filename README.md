@@ -1,6 +1,6 @@
 # BADOS
 
-BADOS is a gm/ID sizing tool for analog blocks in the SkyWater SKY130 process. It sweeps the kit's device models into lookup tables, fits Pelgrom mismatch coefficients, sizes a block from its specification, and writes the block's xschem schematic, its netlist and its layout. The blocks in this repository are the delay-sampling front end of a full-duplex receiver and its calibration amplifier, which together form one calibration loop called the sampler. The first block through the whole flow is the charge pump `chargepump`.
+BADOS is a gm/ID sizing tool for analog blocks in the SkyWater SKY130 process. It sweeps the kit's device models into lookup tables, fits Pelgrom mismatch coefficients, sizes a block from its specification, and writes the block's xschem schematic, its netlist and its layout. The blocks in this repository are the delay-sampling front end of a full-duplex receiver and its calibration amplifier, which together form one calibration loop called the sampler. The charge pump `chargepump` has been through the whole flow. The calibration amplifier `calamp` is sized and held to its rows on its schematic, and its OTA `ota` is drawn.
 
 ## What you need
 
@@ -25,7 +25,7 @@ On a fresh machine with the tools above, you set up, test and build the project 
     make test
     make
 
-`make test` creates the virtual environment `build/venv`, sweeps the lookup tables and fits the mismatch coefficients that the tests read, and runs the unit tests with one line for each test and its seconds. `make` then sizes the charge pump, writes its schematic, netlist and layout, extracts the layout, and runs the sign-off. Its last line is the sign-off's verdict, which today is `SIGNOFF OPEN`, with the open items listed in `signoff/pending`. On a machine with two cores, `make test` took 17 minutes from a fresh clone (4 of them for the 25 tables and 2 for the mismatch fits) and `make` 18 minutes after it (`.ci/run` on a clean clone, 2026-12-20). Everything they build goes under `build/`.
+`make test` creates the virtual environment `build/venv`, sweeps the lookup tables and fits the mismatch coefficients that the tests read, and runs the unit tests with one line for each test and its seconds. `make` then sizes the charge pump and the calibration amplifier, writes their schematics and netlists and the layouts of the pump and the OTA, extracts the pump, and runs the sign-off. Its last line is the sign-off's verdict, which today is `SIGNOFF OPEN`, with the open items listed in `signoff/pending`. On a machine with two cores, `make test` took 17 minutes from a fresh clone (4 of them for the 25 tables and 2 for the mismatch fits) and `make` 18 minutes after it (`.ci/run` on a clean clone, 2026-12-20). Everything they build goes under `build/`.
 
 The virtual environment holds the packages of `PACKAGES` and links the package to this tree, as an editable install does, so `build/venv/bin/bados` runs the tree's source from any folder. pip runs again only when `PACKAGES` changes. Set `BASE_PYTHON` to choose the interpreter that the environment is made from (the default is `python3`). Every step runs the environment's Python with `PYTHONPATH` set to the Makefile's folder, so a copy of the tree always runs its own source.
 
@@ -37,9 +37,9 @@ The tables and the fit run `JOBS` ngspice runs at a time (the default is the num
 | `make lut` | the 25 tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt, nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss_hot, ff_cold, sf and fs, such as `build/lut/nfet_01v8_tt.npz` |
 | `make bench-lut` | a benchmark, not a test: sweeps all 25 tables into `build/bench-lut` once with `JOBS` workers and once in one process, and prints both wall times and the time of each table |
 | `make pelgrom` | `build/lut/pelgrom.json` |
-| `make sizes` | `build/sizes/chargepump.toml` from `spec/chargepump.toml` |
-| `make schematic` | `build/xschem/chargepump.sch`, `.sym` and `build/netlist/chargepump.spice` |
-| `make layout` | `build/gds/chargepump.gds` |
+| `make sizes` | `build/sizes/chargepump.toml` from `spec/chargepump.toml`, and `build/sizes/calamp.toml` with `build/sizes/ota.toml` from `spec/calamp.toml` |
+| `make schematic` | `.sch` and `.sym` of chargepump, calamp and ota in `build/xschem`, and their netlists in `build/netlist` |
+| `make layout` | `build/gds/chargepump.gds` and `build/gds/ota.gds` |
 | `make pex` | `build/pex/chargepump.spice`, the extracted netlist that the sign-off simulates |
 | `make views` | sizes, schematic, layout and extracted netlist |
 | `make signoff` | runs `signoff run signoff/sampler.toml` |
@@ -58,8 +58,8 @@ The tool is one Python package. The build installs its command as `build/venv/bi
 |---|---|---|
 | `bados lut --devices nfet_01v8 pfet_01v8 --corners tt` | the kit's models | `build/lut/DEVICE_CORNER.npz` (or `--out DIR`) |
 | `bados pelgrom` (all five devices, or `--devices ...`) | the kit's mismatch models | `build/lut/pelgrom.json` (or `--out FILE`) |
-| `bados size BLOCK` | `spec/BLOCK.toml` (or `--spec FILE`), the tables in `build/lut` (or `--lut DIR`) | `build/sizes/BLOCK.toml` (or `--out FILE`) |
-| `bados schematic BLOCK` | `build/sizes/BLOCK.toml` (or `--sizes FILE`) | `BLOCK.sch` and `BLOCK.sym` in `build/xschem` (or `--sch-dir DIR`), `BLOCK.spice` in `build/netlist` (or `--netlist-dir DIR`) |
+| `bados size BLOCK` | `spec/BLOCK.toml` (or `--spec FILE`), the tables in `build/lut` (or `--lut DIR`) | `build/sizes/BLOCK.toml` (or `--out FILE`), and the sizes of each subcell beside it (`calamp` also writes `ota.toml`) |
+| `bados schematic BLOCK` | `build/sizes/BLOCK.toml` (or `--sizes FILE`), and `CELL.toml` beside it for each subcell that BLOCK places | `BLOCK.sch` and `BLOCK.sym` in `build/xschem` (or `--sch-dir DIR`), `BLOCK.spice` in `build/netlist` (or `--netlist-dir DIR`) |
 | `bados layout CELL` | `build/sizes/CELL.toml` (or `--sizes FILE`) | `build/gds/CELL.gds` (or `--out FILE`) |
 | `bados pex CELL` | `build/gds/CELL.gds` (or `--gds FILE`), `build/sizes/CELL.toml` for the port order (or `--sizes FILE`) | `build/pex/CELL.spice` (or `--out FILE`) |
 | `bados gain --current-ua 200 --cap-ff 100 --delay-ps 40` | nothing but its options (or `--vrx-mv`, `--atx-v` and `--carrier-mhz` for equation 3.2) | the held output per side and differential, on standard output |
@@ -146,6 +146,15 @@ The thin-oxide models (nfet_01v8, pfet_01v8, nfet_01v8_lvt) and the thick-oxide 
 
 `bados schematic` draws it with the kit's `cap_mim_m3_1` symbol (W, L and MF = count), and `bados pex` keeps Magic's plates as they are and holds their sum per pair of nets to the sizes file.
 
+A cell that places another cell of the project has an `[[instance]]` entry for it, after the capacitors.
+
+| Key | Meaning |
+|---|---|
+| `name` | instance name, beginning with X, distinct from every device's and capacitor's |
+| `cell` | the placed cell, whose sizes file `CELL.toml` lies in the same folder |
+| `pins` | inline table from each of the placed cell's ports to a net, such as `{outp = "otap", ...}`; every port exactly once |
+| `role` | what the instance does |
+
 ## Schematics
 
 `bados schematic` draws each device with the kit's own xschem symbol (`sky130_fd_pr/nfet_01v8.sym` and its kin) and names it after the sizes file. Every device pin carries a net label, the devices of one group stand in one column, and the ports are drawn as `ipin`, `opin` and `iopin` symbols. A port that reaches only gates is an input, a port that reaches only drains of both NMOS and PMOS devices is an output, and every other port is an `iopin`. Each port pin carries `sim_pinnumber` in port order, in the schematic and in the block's symbol alike, which sets the port order of the netlist. The schematic is the same byte for byte for the same sizes, whatever folder it is written to, and its header names the command that wrote it.
@@ -155,7 +164,9 @@ The netlist is then made by xschem in batch mode:
     xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
         --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc -o NETLIST_DIR -N BLOCK.spice BLOCK.sch
 
-The command holds the netlist to the sizes file. It fails when xschem fails, when the netlist is missing, when a symbol is missing, or when the `.subckt` line, a device's nets, model, W, L or nf differ from the sizes. The netlist holds only the `.subckt` with the kit's device lines, and no model library or stimulus.
+For a cell with instances, `bados schematic` first writes the schematic and symbol of each placed cell, places their symbols in a column of their own, and puts the schematic folder first in xschem's search path, so that the project's own symbol is found and never a kit cell of the same name. The netlist then holds the cell's `.subckt` first and one `.subckt` for each placed cell.
+
+The command holds the netlist to the sizes file. It fails when xschem fails, when the netlist is missing, when a symbol is missing, or when the `.subckt` line, a device's nets, model, W, L or nf differ from the sizes. The netlist holds only the `.subckt` lines with the kit's device lines, and no model library or stimulus.
 
 ## Sign-off
 
@@ -176,7 +187,7 @@ The continuous integration script `.ci/run` runs `make test` and then `make`, so
 | `signoff/` | the sign-off configuration, the locked limits file and the pending list |
 | `tests/` | unit tests, with their inputs in `cases/`, files from elsewhere in `fixtures/` and fault patches in `faults/` |
 | `doc/` | user guide, datasheets and design review |
-| `wip/` | design studies of the calibration amplifier, not built, tested or signed off |
+| `wip/` | the design studies that the calibration amplifier's sizing started from, kept as a record and not built, tested or signed off |
 | `.ci/run` | the continuous integration script |
 
 ## Layout technology
@@ -185,7 +196,7 @@ Layout is drawn through laygo2 with the project's own SKY130 technology, which i
 
 ### Thick-oxide rows and MIM capacitors
 
-The templates of `bados/layout/thick.py` draw rows of nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers with the same interface as the thin rows, and their taps and guard rings. A device is marked as thick-oxide by hvi over its diffusion (0.185 um beyond it), as Magic's extraction and the kit's LVS read it, and an NMOS row also carries hvntm. Islands are 0.30 um apart, a row's diffusion stays 0.37 um from its ring, and rings keep the hvi and high-voltage nwell spacings. A PMOS row takes its nwell from its ring, biased to vddh. `bados/layout/mim.py` draws a cap_mim_m3_1 plate of 2 to 30 um a side, with met3 0.2 um beyond the capm and the top plate reached through a field of via3 to met4. The test cells of `tests/test_layout_thick.py` (a thick NMOS and a thick PMOS row in their rings, and MIM plates) show no violation in the kit's KLayout deck or in Magic's DRC, and extract as the devices that they draw. No block uses these templates yet.
+The templates of `bados/layout/thick.py` draw rows of nfet_g5v0d10v5 and pfet_g5v0d10v5 fingers with the same interface as the thin rows, and their taps and guard rings. A device is marked as thick-oxide by hvi over its diffusion (0.185 um beyond it), as Magic's extraction and the kit's LVS read it, and an NMOS row also carries hvntm. Islands are 0.30 um apart, a row's diffusion stays 0.37 um from its ring, and rings keep the hvi and high-voltage nwell spacings. A PMOS row takes its nwell from its ring, biased to vddh. `bados/layout/mim.py` draws a cap_mim_m3_1 plate of 2 to 30 um a side, with met3 0.2 um beyond the capm and the top plate reached through a field of via3 to met4. The test cells of `tests/test_layout_thick.py` (a thick NMOS and a thick PMOS row in their rings, and MIM plates) show no violation in the kit's KLayout deck or in Magic's DRC, and extract as the devices that they draw. The OTA is drawn with them.
 
 ### Floorplan
 
@@ -194,6 +205,10 @@ The charge pump is drawn mirror-symmetric about a vertical axis. The generator p
 Each matched mirror group is placed common-centroid across the width of the cell, the PMOS mirror at the top and the NMOS mirror at the bottom. A unit is a pair of fingers around a shared drain, rows are mirror-symmetric about the middle row and about their own centre, the single fingers of odd devices sit in the middle row, and every row ends in dummy fingers tied to the rail. The other groups (cascodes, switches, drivers and the small bias devices) form a column on the axis between the two mirrors, PMOS above NMOS, and each of their rows mirrors about the axis.
 
 Decoupling capacitors outside a named group form groups of their own. The generator tries each such group whole on the axis and split into two halves either side of the core column, and it tries every row count of every group. It keeps the choice that gives the smallest cell, with a mild preference for a square outline.
+
+### OTA floorplan
+
+The OTA (`bados/layout/ota.py`) stacks its groups in one column, each in a guard ring of its own, with the routing bus on the right and the two C_o plates beyond the bus. The input pair is a two-dimensional common-centroid array. Each row holds units (two fingers around a shared drain) in the order ABBA, the next row holds the swap (BAAB), and every row ends in dummy fingers, with a dummy row below and above the array, so both devices share one centroid in x and in y. The pair sits in its own n-well, tied to the tail node, inside a closed n+ ring. Each CMFB sense pair sits in its own n-well on its tail node, and every other PMOS group in n-wells on vddh. The other matched groups (sinks with their replica, sources with their replica, cascodes, tails, the CMFB and bias devices) are placed as the pump's mirrors are, common-centroid in palindromic rows with dummies at both ends. The generator chooses the row count of every group for the smallest, squarest cell. The C_o plates reach outp and outm through met4 straps over the bus.
 
 ### Routing
 
