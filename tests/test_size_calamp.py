@@ -184,6 +184,18 @@ def test_droop_by_calculation(sized):
     assert prediction["droop_mv"] <= 0.3
 
 
+def test_buffer_margin_either_side_of_its_target(sized, tmp_path):
+    _, amplifier = sized
+    prediction = amplifier.prediction
+    least = min(prediction["buffer_pm_least_load_deg"], prediction["buffer_pm_largest_load_deg"])
+    print(f"the sized buffer keeps {least:.2f} degrees; targets 0.05 degrees either side")
+    size_block("calamp", spec_with(tmp_path, "buffer", "phase_margin_deg", round(least - 0.05, 3)),
+               LUT_DIR, LUT_DIR / "pelgrom.json")
+    with pytest.raises(BadosError, match="hold buffer keeps"):
+        size_block("calamp", spec_with(tmp_path, "buffer", "phase_margin_deg", round(least + 0.05, 3)),
+                   LUT_DIR, LUT_DIR / "pelgrom.json")
+
+
 def test_sizes_round_trip(sized, tmp_path):
     ota, amplifier = sized
     for sizes in (ota, amplifier):

@@ -705,6 +705,11 @@ class Sizer:
             prediction[f"buffer_pm_{name}_load_deg"] = pm
             prediction[f"buffer_ugbw_{name}_load_mhz"] = ugbw / 1e6
         prediction["buffer_dc_gain_db"] = gain
+        least = min(prediction["buffer_pm_least_load_deg"], prediction["buffer_pm_largest_load_deg"])
+        if least < buffer["phase_margin_deg"]:
+            raise BadosError(f"the hold buffer keeps {least:.1f} degrees of margin between "
+                             f"{buffer['load_min_pf']:g} and {buffer['load_max_pf']:g} pF of load, "
+                             f"under {buffer['phase_margin_deg']:g}")
 
         droop, leakage = self.droop_mv(run_dir)
         prediction["droop_mv"] = droop
