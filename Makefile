@@ -33,14 +33,15 @@ LAYOUT_SOURCES = $(SIZES_SOURCES) $(wildcard bados/layout/*.py)
 PEX_SOURCES = $(SIZES_SOURCES) bados/pex.py
 
 # Build products
-# calamp's sizer also writes its subcell ota, which has a layout of its own
+# calamp's sizer also writes its subcells, of which ota has a layout of its own
 LUT_FILES = $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/lut/$(device)_$(corner).npz))
 PELGROM_FILE = build/lut/pelgrom.json
 CP_SIZES = build/sizes/chargepump.toml
-CALAMP_SIZES = build/sizes/calamp.toml build/sizes/ota.toml
+CALAMP_CELLS = ota tswitch holdbuffer levelshift
+CALAMP_SIZES = build/sizes/calamp.toml $(CALAMP_CELLS:%=build/sizes/%.toml)
 SIZES_FILES = $(CP_SIZES) $(CALAMP_SIZES)
 CP_SCHEMATIC = build/xschem/chargepump.sch build/xschem/chargepump.sym build/netlist/chargepump.spice
-CALAMP_SCHEMATIC = build/xschem/calamp.sch build/xschem/calamp.sym build/xschem/ota.sch build/xschem/ota.sym \
+CALAMP_SCHEMATIC = $(foreach cell,calamp $(CALAMP_CELLS),build/xschem/$(cell).sch build/xschem/$(cell).sym) \
 	build/netlist/calamp.spice build/netlist/ota.spice
 GDS_FILES = build/gds/chargepump.gds build/gds/ota.gds
 PEX_FILE = build/pex/chargepump.spice

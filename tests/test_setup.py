@@ -20,10 +20,11 @@ TABLE_CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
 TABLES = [f"build/lut/{device}_{corner}.npz" for device in TABLE_DEVICES for corner in TABLE_CORNERS]
 FIT = "build/lut/pelgrom.json"
 SIZES = "build/sizes/chargepump.toml"
-CALAMP_SIZES = ["build/sizes/calamp.toml", "build/sizes/ota.toml"]
+CALAMP_CELLS = ("ota", "tswitch", "holdbuffer", "levelshift")
+CALAMP_SIZES = ["build/sizes/calamp.toml"] + [f"build/sizes/{cell}.toml" for cell in CALAMP_CELLS]
 SCHEMATIC = ["build/xschem/chargepump.sch", "build/xschem/chargepump.sym", "build/netlist/chargepump.spice"]
-CALAMP_SCHEMATIC = ["build/xschem/calamp.sch", "build/xschem/calamp.sym", "build/xschem/ota.sch",
-                    "build/xschem/ota.sym", "build/netlist/calamp.spice", "build/netlist/ota.spice"]
+CALAMP_SCHEMATIC = [f"build/xschem/{cell}.{kind}" for cell in ("calamp",) + CALAMP_CELLS for kind in ("sch", "sym")]
+CALAMP_SCHEMATIC += ["build/netlist/calamp.spice", "build/netlist/ota.spice"]
 GDS = "build/gds/chargepump.gds"
 OTA_GDS = "build/gds/ota.gds"
 PEX = "build/pex/chargepump.spice"

@@ -21,13 +21,19 @@ CORNERS = ["tt", "ss_hot", "ff_cold", "sf", "fs"]
 
 
 @pytest.fixture(scope="module")
-def sized():
+def all_cells():
     print("thick-oxide tables of every corner, then bados size calamp")
     lut.build_tables(THICK, CORNERS, LUT_DIR, 2)
     if not (LUT_DIR / "pelgrom.json").is_file():
         pytest.fail("build/lut/pelgrom.json is missing; run make pelgrom")
-    ota, amplifier = size_block("calamp", SPEC, LUT_DIR, LUT_DIR / "pelgrom.json")
-    return ota, amplifier
+    cells = size_block("calamp", SPEC, LUT_DIR, LUT_DIR / "pelgrom.json")
+    assert [cell.name for cell in cells] == ["ota", "tswitch", "holdbuffer", "levelshift", "calamp"]
+    return {cell.name: cell for cell in cells}
+
+
+@pytest.fixture(scope="module")
+def sized(all_cells):
+    return all_cells["ota"], all_cells["calamp"]
 
 
 def spec_with(tmp_path, section, key, value):
@@ -194,6 +200,24 @@ def test_buffer_margin_either_side_of_its_target(sized, tmp_path):
     with pytest.raises(BadosError, match="hold buffer keeps"):
         size_block("calamp", spec_with(tmp_path, "buffer", "phase_margin_deg", round(least + 0.05, 3)),
                    LUT_DIR, LUT_DIR / "pelgrom.json")
+
+
+def test_subcells_fit_their_instances(all_cells):
+    cells = all_cells
+    calamp = cells["calamp"]
+    placed = {}
+    for instance in calamp.instances:
+        assert set(instance.pins) == set(cells[instance.cell].ports), instance.name
+        placed[instance.cell] = placed.get(instance.cell, 0) + 1
+    assert placed == {"ota": 1, "tswitch": 2, "holdbuffer": 2, "levelshift": 2}
+
+    # only the inner switch touches a hold node, on its shared middle drain
+    for side in ("p", "m"):
+        touching = [instance.name for instance in calamp.instances if f"hold{side}" in instance.pins.values()]
+        assert sorted(touching) == [f"XBUF{side.upper()}", f"XTS{side.upper()}"]
+    switch = cells["tswitch"]
+    assert [device.name for device in switch.devices if "hold" in (device.drain, device.source)] == ["MS2"]
+    assert switch.device("MS2").drain == "hold" and switch.device("MS2").fingers == 2
 
 
 def test_sizes_round_trip(sized, tmp_path):

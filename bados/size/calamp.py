@@ -447,6 +447,7 @@ class Sizer:
         return table.lookup("gds_w", length, VGS=vddh - level, VDS=0.05, VSB=level, finger_width=finger) * width
 
     def calamp_sizes(self):
+        """calamp and the cells that it places besides the OTA: T-switch, hold buffer, level shifter"""
         spec, o = self.spec, self.ota
         switch, buffer, logic, bias, hold = spec["switch"], spec["buffer"], spec["logic"], spec["bias"], spec["hold"]
         output_cm = spec["ota"]["output_cm"]
@@ -469,55 +470,56 @@ class Sizer:
         def mos(name, model, d, g, s, b, finger, length, count, group, role):
             return Device(name, model, d, g, s, b, float(finger), float(length), int(count), group, role)
 
+        # T-switch: in is the OTA output, out the buffer output that the middle node is tied to
+        tswitch = Sizes("tswitch", ["vss", "cal", "calb", "in", "hold", "out"], [
+            mos("MS1", NMOS, "in", "cal", "mid", "vss", switch["outer_finger_width"], sl, switch["outer_fingers"],
+                "tswitch", "outer switch"),
+            mos("MS2", NMOS, "hold", "cal", "mid", "vss", switch["inner_finger_width"], sl, switch["inner_fingers"],
+                "tswitch", "inner switch, hold node on its middle drain"),
+            mos("MS3", NMOS, "mid", "calb", "out", "vss", switch["tie_finger_width"], sl, switch["tie_fingers"],
+                "tswitch", "ties the middle node to the buffer output"),
+        ])
+
+        # hold buffer: PMOS pair in its own well on the tail node, in is the + input
+        decap_side = mim_side(buffer["decap_pf"])
+        holdbuffer = Sizes("holdbuffer", ["vddh", "vss", "pbias", "in", "out"], [
+            mos("MBA", PMOS, "bd", "in", "bt", "bt", buffer["pair_finger_width"], buffer["pair_length"],
+                buffer["pair_fingers"], "pair", "input, + side"),
+            mos("MBB", PMOS, "out", "out", "bt", "bt", buffer["pair_finger_width"], buffer["pair_length"],
+                buffer["pair_fingers"], "pair", "input, fed back"),
+            mos("MBN", NMOS, "bd", "bd", "vss", "vss", buffer["mirror_finger_width"], buffer["mirror_length"],
+                buffer["mirror_fingers"], "mirror", "mirror diode"),
+            mos("MBO", NMOS, "out", "bd", "vss", "vss", buffer["mirror_finger_width"], buffer["mirror_length"],
+                buffer["mirror_fingers"], "mirror", "mirror output"),
+            mos("MBT", PMOS, "bt", "pbias", "vddh", "vddh", bf, bl, tail_count, "", "tail"),
+        ], {}, [Capacitor("CD", MIM, "out", "vss", decap_side, decap_side, 1, "", "output decoupling")])
+
+        # level shifter of a VDD input to VDDH: out follows in, outb is its complement
+        tl, tn, tp = logic["thin_length"], logic["thin_nfet_width"], logic["thin_pfet_width"]
+        hl, hn, hp = logic["thick_length"], logic["nfet_width"], logic["pfet_width"]
+        levelshift = Sizes("levelshift", ["vdd", "vddh", "vss", "in", "out", "outb"], [
+            mos("MNI", THIN_NMOS, "inb", "in", "vss", "vss", tn, tl, 1, "", "inverts the input at VDD"),
+            mos("MPI", THIN_PMOS, "inb", "in", "vdd", "vdd", tp, tl, 1, "", "inverts the input at VDD"),
+            mos("MNL", NMOS, "outb", "in", "vss", "vss", logic["pull_down_width"], hl, 1, "", "pull-down"),
+            mos("MNM", NMOS, "out", "inb", "vss", "vss", logic["pull_down_width"], hl, 1, "", "pull-down"),
+            mos("MPL", PMOS, "outb", "out", "vddh", "vddh", logic["pull_up_width"], logic["pull_up_length"], 1, "",
+                "cross-coupled load"),
+            mos("MPM", PMOS, "out", "outb", "vddh", "vddh", logic["pull_up_width"], logic["pull_up_length"], 1, "",
+                "cross-coupled load"),
+        ])
+
         devices = [
             mos("MNB0", NMOS, "ibias", "ibias", "vss", "vss", bf, bl, master, "bias", "bias diode on ibias"),
             mos("MNC0", NMOS, "pbias", "ibias", "vss", "vss", bf, bl, master, "bias", "feeds the PMOS bias diode"),
             mos("MPB0", PMOS, "pbias", "pbias", "vddh", "vddh", bf, bl, master, "bias", "PMOS bias diode"),
             mos("MPC0", PMOS, "otabias", "pbias", "vddh", "vddh", bf, bl, master, "bias", "bias current of the OTA"),
+            mos("MRP", NMOS, "otap", "rst", "vcm", "vss", rf, sl, reset_count, "reset",
+                "ties otap to vcm during cal_rst"),
+            mos("MRM", NMOS, "otam", "rst", "vcm", "vss", rf, sl, reset_count, "reset",
+                "ties otam to vcm during cal_rst"),
+            mos("MSH", NMOS, "otap", "hlds", "otam", "vss", rf, sl, reset_count, "reset",
+                "shorts the OTA outputs while cal_en is low"),
         ]
-        for side in ("p", "m"):
-            ota, mid, hold_node, ctrl = f"ota{side}", f"mid{side}", f"hold{side}", f"ctrl{side}"
-            devices += [
-                mos(f"MS1{side.upper()}", NMOS, ota, "cal", mid, "vss", switch["outer_finger_width"], sl,
-                    switch["outer_fingers"], f"tswitch{side}", "outer T-switch"),
-                mos(f"MS2{side.upper()}", NMOS, hold_node, "cal", mid, "vss", switch["inner_finger_width"], sl,
-                    switch["inner_fingers"], f"tswitch{side}", "inner T-switch, hold node on its middle drain"),
-                mos(f"MS3{side.upper()}", NMOS, mid, "calb", ctrl, "vss", switch["tie_finger_width"], sl,
-                    switch["tie_fingers"], f"tswitch{side}", "ties the middle node to the buffer output"),
-                mos(f"MBA{side.upper()}", PMOS, f"bd{side}", hold_node, f"bt{side}", f"bt{side}",
-                    buffer["pair_finger_width"], buffer["pair_length"], buffer["pair_fingers"], f"buffer{side}",
-                    "buffer input, + side"),
-                mos(f"MBB{side.upper()}", PMOS, ctrl, ctrl, f"bt{side}", f"bt{side}", buffer["pair_finger_width"],
-                    buffer["pair_length"], buffer["pair_fingers"], f"buffer{side}", "buffer input, fed back"),
-                mos(f"MBN{side.upper()}", NMOS, f"bd{side}", f"bd{side}", "vss", "vss", buffer["mirror_finger_width"],
-                    buffer["mirror_length"], buffer["mirror_fingers"], f"buffer{side}", "buffer mirror diode"),
-                mos(f"MBO{side.upper()}", NMOS, ctrl, f"bd{side}", "vss", "vss", buffer["mirror_finger_width"],
-                    buffer["mirror_length"], buffer["mirror_fingers"], f"buffer{side}", "buffer mirror output"),
-                mos(f"MBT{side.upper()}", PMOS, f"bt{side}", "pbias", "vddh", "vddh", bf, bl, tail_count,
-                    f"buffer{side}", "buffer tail"),
-                mos(f"MR{side.upper()}", NMOS, ota, "rst", "vcm", "vss", rf, sl, reset_count, "reset",
-                    "ties the OTA output to vcm during cal_rst"),
-            ]
-        devices.append(mos("MSH", NMOS, "otap", "hlds", "otam", "vss", rf, sl, reset_count, "reset",
-                           "shorts the OTA outputs while cal_en is low"))
-
-        # level shifters of cal_en and cal_rst, then VDDH gates
-        tl, tn, tp = logic["thin_length"], logic["thin_nfet_width"], logic["thin_pfet_width"]
-        hl, hn, hp = logic["thick_length"], logic["nfet_width"], logic["pfet_width"]
-        for name, pin in (("EN", "cal_en"), ("RS", "cal_rst")):
-            low = name.lower()
-            devices += [
-                mos(f"MNI{name}", THIN_NMOS, f"{low}b", pin, "vss", "vss", tn, tl, 1, "shift", f"inverts {pin} at VDD"),
-                mos(f"MPI{name}", THIN_PMOS, f"{low}b", pin, "vdd", "vdd", tp, tl, 1, "shift", f"inverts {pin} at VDD"),
-                mos(f"MNL{name}", NMOS, f"{low}hb", pin, "vss", "vss", logic["pull_down_width"], hl, 1, "shift",
-                    "shifter pull-down"),
-                mos(f"MNM{name}", NMOS, f"{low}h", f"{low}b", "vss", "vss", logic["pull_down_width"], hl, 1, "shift",
-                    "shifter pull-down"),
-                mos(f"MPL{name}", PMOS, f"{low}hb", f"{low}h", "vddh", "vddh", logic["pull_up_width"],
-                    logic["pull_up_length"], 1, "shift", "shifter cross-coupled load"),
-                mos(f"MPM{name}", PMOS, f"{low}h", f"{low}hb", "vddh", "vddh", logic["pull_up_width"],
-                    logic["pull_up_length"], 1, "shift", "shifter cross-coupled load"),
-            ]
 
         def inverter(name, source, out):
             return [mos(f"MN{name}", NMOS, out, source, "vss", "vss", hn, hl, 1, "logic", f"inverter to {out}"),
@@ -536,20 +538,27 @@ class Sizer:
         devices += inverter("RT1", "rsh", "rstx") + inverter("RT2", "rstx", "rst")
 
         hold_side = self.hold_plate()
-        decap_side = mim_side(buffer["decap_pf"])
-        capacitors = []
-        for side in ("p", "m"):
-            capacitors += [
-                Capacitor(f"CH{side.upper()}", MIM, f"hold{side}", "vss", hold_side, hold_side, hold["plates"],
-                          "hold", "hold capacitor"),
-                Capacitor(f"CD{side.upper()}", MIM, f"ctrl{side}", "vss", decap_side, decap_side, 1, "decap",
-                          "buffer output decoupling"),
-            ]
+        capacitors = [Capacitor(f"CH{side.upper()}", MIM, f"hold{side}", "vss", hold_side, hold_side, hold["plates"],
+                                "hold", f"hold capacitor of ctrl{side}") for side in ("p", "m")]
         pins = dict(vddh="vddh", vss="vss", ibias="otabias", vcm="vcm", inp="inp", inm="inm", outp="otap", outm="otam")
         instances = [Instance("XOTA", "ota", pins, "calibration OTA")]
+        for side in ("p", "m"):
+            instances += [
+                Instance(f"XTS{side.upper()}", "tswitch",
+                         dict(vss="vss", cal="cal", calb="calb", hold=f"hold{side}", out=f"ctrl{side}",
+                              **{"in": f"ota{side}"}), f"T-switch of ctrl{side}"),
+                Instance(f"XBUF{side.upper()}", "holdbuffer",
+                         dict(vddh="vddh", vss="vss", pbias="pbias", out=f"ctrl{side}", **{"in": f"hold{side}"}),
+                         f"hold buffer of ctrl{side}"),
+            ]
+        for name, pin, out in (("XLSEN", "cal_en", "en"), ("XLSRS", "cal_rst", "rs")):
+            instances.append(Instance(name, "levelshift",
+                                      dict(vdd="vdd", vddh="vddh", vss="vss", out=f"{out}h", outb=f"{out}hb",
+                                           **{"in": pin}), f"{pin} to VDDH"))
         self.reset_count = reset_count
         self.buffer_tail_count = tail_count
-        return Sizes("calamp", list(spec["cell"]["ports"]), devices, {}, capacitors, instances)
+        calamp = Sizes("calamp", list(spec["cell"]["ports"]), devices, {}, capacitors, instances)
+        return [tswitch, holdbuffer, levelshift, calamp]
 
     def hold_plate(self):
         hold = self.spec["hold"]
@@ -733,10 +742,10 @@ class Sizer:
 
 
 def size(spec, lut_dir, pelgrom_path):
-    """Sizes of the OTA and of calamp, with calamp's predictions"""
+    """Sizes of the OTA, the other subcells and calamp, with calamp's predictions"""
     sizer = Sizer(spec, lut_dir, pelgrom_path)
     sizer.size_ota()
     ota = sizer.ota_sizes()
-    calamp = sizer.calamp_sizes()
-    calamp.prediction = sizer.predictions(Path(lut_dir) / "run" / "calamp_leakage")
-    return [ota, calamp]
+    cells = sizer.calamp_sizes()
+    cells[-1].prediction = sizer.predictions(Path(lut_dir) / "run" / "calamp_leakage")
+    return [ota] + cells

@@ -26,7 +26,14 @@ case $command in
     *) echo "setup_bados_stub: unknown command $command" >&2; exit 2 ;;
 esac
 
-# calamp's sizer also writes its subcell
+# calamp's sizer and schematic also write its subcells
 if [ "$command $block" = "size calamp" ]; then
-    touch "$(dirname "$out")/ota.toml"
+    for cell in ota tswitch holdbuffer levelshift; do
+        touch "$(dirname "$out")/$cell.toml"
+    done
+fi
+if [ "$command $block" = "schematic calamp" ]; then
+    for cell in ota tswitch holdbuffer levelshift; do
+        touch "$sch_dir/$cell.sch" "$sch_dir/$cell.sym"
+    done
 fi

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2
+* Written by bados schematic holdbuffer. Run it again rather than edit this file.
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 20 {}
+L 4 80 20 -80 20 {}
+L 4 -80 20 -80 -60 {}
+L 4 80 -40 100 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=vddh dir=inout sim_pinnumber=1}
+T {vddh} 75 -46 0 1 0.2 0.2 {}
+L 4 80 -20 100 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=vss dir=inout sim_pinnumber=2}
+T {vss} 75 -26 0 1 0.2 0.2 {}
+L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=pbias dir=in sim_pinnumber=3}
+T {pbias} -75 -46 0 0 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=in dir=in sim_pinnumber=4}
+T {in} -75 -26 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=out dir=inout sim_pinnumber=5}
+T {out} 75 -6 0 1 0.2 0.2 {}
+T {@symname} -80 -90 0 0 0.3 0.3 {}
+T {@name} 80 -90 0 1 0.2 0.2 {}
