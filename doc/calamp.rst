@@ -2,7 +2,10 @@ Calibration amplifier
 =====================
 
 ``calamp`` integrates the strobed sample of the front end and holds the two
-delay-line control voltages. It runs on VDDH (3.3 V) with nfet_g5v0d10v5 and
+delay-line control voltages. It places the OTA (``ota``), a T-switch
+(``tswitch``) and a hold buffer (``holdbuffer``) per side, and a level shifter
+(``levelshift``) for each logic input, and holds the hold capacitors, the
+bias, the reset switches and the VDDH gates itself. It runs on VDDH (3.3 V) with nfet_g5v0d10v5 and
 pfet_g5v0d10v5 devices, apart from one thin-oxide inverter per logic input.
 
 The amplifier ``ota`` is a fully differential folded cascode. A PMOS input
@@ -79,9 +82,9 @@ Sizing
 ------
 
 ``bados size calamp`` sizes the OTA and the rest of calamp from
-``spec/calamp.toml`` and writes ``build/sizes/ota.toml`` and
-``build/sizes/calamp.toml``, which places the OTA as instance XOTA and holds
-the predictions. The OTA is sized offset first, in this order.
+``spec/calamp.toml``. It writes the sizes of ota, tswitch, holdbuffer and
+levelshift beside ``build/sizes/calamp.toml``, which places them and holds the
+predictions. The OTA is sized offset first, in this order.
 
 1. gm from the loop. lambda = gm x G x T x K_vcdl / (C_hold + C_o) is held to
    0.03 at the smallest delay-line slope (20 ps/V, G = 4 mV/ps, T = 4 ns).
@@ -183,7 +186,7 @@ ss_hot for each held level.
      -
      - C_o, 0.75 pF each
 
-.. list-table:: Hold path, buffer and logic, per side (design/sizes/calamp.toml)
+.. list-table:: Hold path, buffer and logic (design/sizes/tswitch.toml, holdbuffer.toml, levelshift.toml, calamp.toml)
    :header-rows: 1
 
    * - Device
@@ -191,48 +194,53 @@ ss_hot for each held level.
      - Finger width (um)
      - L (um)
      - Role
-   * - MS1P; MS2P; MS3P
+   * - tswitch MS1; MS2; MS3
      - 2; 2; 1
      - 4; 2; 2
      - 0.5
      - outer, inner and tie switch (NMOS, body on vss)
-   * - MBAP, MBBP
+   * - holdbuffer MBA, MBB
      - 5 each
      - 8
      - 1
      - buffer pair, in its own n-well on the tail node
-   * - MBNP, MBOP
+   * - holdbuffer MBN, MBO
      - 4 each
      - 4
      - 2
      - buffer mirror
-   * - MBTP
+   * - holdbuffer MBT
      - 32
      - 2
      - 4
-     - buffer tail, 40 uA from the PMOS bias diode
-   * - MRP; MSH (one for both sides)
+     - buffer tail, 40 uA from the PMOS bias diode of calamp
+   * - holdbuffer CD
+     - 1 plate
+     - 15.66 x 15.66
+     -
+     - output decoupling, 0.50 pF
+   * - calamp MRP, MRM; MSH
      - 6
      - 4
      - 0.5
-     - reset switch to vcm; hold short of the OTA outputs
-   * - CHP; CDP
-     - 4 plates; 1 plate
-     - 24.85 x 24.85; 15.66 x 15.66
+     - reset switches to vcm; hold short of the OTA outputs
+   * - calamp CHP, CHM
+     - 4 plates each
+     - 24.85 x 24.85
      -
-     - hold capacitor, 5.00 pF; buffer decoupling, 0.50 pF
+     - hold capacitors, 5.00 pF each
 
 Figures on the schematic
 ------------------------
 
-Run D is ``signoff run signoff/sampler.toml`` of commit 6242240 on 6 cores,
+Run E is ``signoff run signoff/sampler.toml`` of commit 6cafefb on 6 cores,
 on 2026-12-20. calamp has no layout yet, so its rows are held on its
 schematic netlist (``build/netlist/calamp.spice``), and each row waits for
 the extracted calamp in ``signoff/pending``. The benches load each control
 output with a thin-oxide nfet_01v8 gate of 40 x 1 um (about 0.25 pF) in
 place of the delay line, and feed ibias from an ideal 10 uA source.
 
-.. list-table:: ota bench (run D)
+.. list-table:: ota bench (run E)
    :header-rows: 1
 
    * - Corner
@@ -273,12 +281,14 @@ place of the delay line, and feed ibias from an ideal 10 uA source.
      - 70.4
 
 The limits are 60 dB and 60 degrees. Over 30 mismatch samples at tt the
-offset has a mean of -0.16 mV and a sigma of 0.583 mV, so mean +- 3 sigma
-spans -1.91 mV to +1.59 mV, which misses the 1.5 mV stretch row
-ota_offset_mc, and the DC gain has a mean of 81.2 dB and a sigma of 0.72 dB
-(79.0 dB at mean - 3 sigma).
+offset has a mean of 0.07 mV and a sigma of 0.545 mV, so mean +- 3 sigma
+spans -1.57 mV to +1.70 mV, which misses the 1.5 mV stretch row
+ota_offset_mc, and the DC gain has a mean of 81.2 dB and a sigma of 0.87 dB
+(78.6 dB at mean - 3 sigma). An earlier run of the same circuit as one flat
+cell (run D, commit 6242240) drew other samples and read a sigma of 0.583 mV
+and -1.91 mV to +1.59 mV, with every corner figure equal to run E's.
 
-.. list-table:: buffer and droop benches (run D)
+.. list-table:: buffer and droop benches (run E)
    :header-rows: 1
 
    * - Corner
@@ -314,12 +324,12 @@ distance of a hold node from vcm at the end of cal_rst, after both started at
 
 Each figure against the sizer's prediction (design/sizes/calamp.toml):
 
-.. list-table:: predictions and run D
+.. list-table:: predictions and run E
    :header-rows: 1
 
    * - Figure
      - Predicted
-     - Run D
+     - Run E
    * - OTA DC gain at tt; least over the corners
      - 81.2 dB; 74.7 dB
      - 81.3 dB; 74.4 dB (ss_hot)
@@ -337,7 +347,7 @@ Each figure against the sizer's prediction (design/sizes/calamp.toml):
      - 68.3 deg (ff_cold)
    * - offset sigma at tt
      - 0.50 mV (pair 0.38, sinks 0.28, sources 0.17)
-     - 0.583 mV over 30 samples
+     - 0.545 mV over 30 samples (0.583 mV in run D)
    * - buffer margin
      - 80.9 deg at 0.1 pF of load, 84.7 deg at 0.6 pF
      - 82.7 to 83.1 deg at about 0.25 pF
@@ -361,8 +371,9 @@ Known weak points
 -----------------
 
 - The offset misses the 1.5 mV stretch row. The sizing holds the whole
-  offset to the 2 mV budget, and the samples read the whole sigma 16 %
-  above the tool's (30 samples give a sigma to about 13 %).
+  offset to the 2 mV budget, and the samples read the whole sigma 9 %
+  (run E) and 16 % (run D) above the tool's, where 30 samples give a sigma
+  to about 13 %.
   About 1.3 times the area of each group would be needed for 1.5 mV, and
   each input already carries 2.9 pF of gate.
 - lambda is 0.031 at the smallest delay-line slope (20 ps/V) and 0.67 at the

@@ -37,8 +37,8 @@ The tables and the fit run `JOBS` ngspice runs at a time (the default is the num
 | `make lut` | the 25 tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt, nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss_hot, ff_cold, sf and fs, such as `build/lut/nfet_01v8_tt.npz` |
 | `make bench-lut` | a benchmark, not a test: sweeps all 25 tables into `build/bench-lut` once with `JOBS` workers and once in one process, and prints both wall times and the time of each table |
 | `make pelgrom` | `build/lut/pelgrom.json` |
-| `make sizes` | `build/sizes/chargepump.toml` from `spec/chargepump.toml`, and `build/sizes/calamp.toml` with `build/sizes/ota.toml` from `spec/calamp.toml` |
-| `make schematic` | `.sch` and `.sym` of chargepump, calamp and ota in `build/xschem`, and their netlists in `build/netlist` |
+| `make sizes` | `build/sizes/chargepump.toml` from `spec/chargepump.toml`, and `build/sizes/calamp.toml` with its subcells ota, tswitch, holdbuffer and levelshift from `spec/calamp.toml` |
+| `make schematic` | `.sch` and `.sym` of chargepump, calamp and calamp's subcells in `build/xschem`, and the netlists of chargepump, calamp and ota in `build/netlist` |
 | `make layout` | `build/gds/chargepump.gds` and `build/gds/ota.gds` |
 | `make pex` | `build/pex/chargepump.spice`, the extracted netlist that the sign-off simulates |
 | `make views` | sizes, schematic, layout and extracted netlist |
@@ -58,7 +58,7 @@ The tool is one Python package. The build installs its command as `build/venv/bi
 |---|---|---|
 | `bados lut --devices nfet_01v8 pfet_01v8 --corners tt` | the kit's models | `build/lut/DEVICE_CORNER.npz` (or `--out DIR`) |
 | `bados pelgrom` (all five devices, or `--devices ...`) | the kit's mismatch models | `build/lut/pelgrom.json` (or `--out FILE`) |
-| `bados size BLOCK` | `spec/BLOCK.toml` (or `--spec FILE`), the tables in `build/lut` (or `--lut DIR`) | `build/sizes/BLOCK.toml` (or `--out FILE`), and the sizes of each subcell beside it (`calamp` also writes `ota.toml`) |
+| `bados size BLOCK` | `spec/BLOCK.toml` (or `--spec FILE`), the tables in `build/lut` (or `--lut DIR`) | `build/sizes/BLOCK.toml` (or `--out FILE`), and the sizes of each subcell beside it (`calamp` also writes `ota.toml`, `tswitch.toml`, `holdbuffer.toml` and `levelshift.toml`) |
 | `bados schematic BLOCK` | `build/sizes/BLOCK.toml` (or `--sizes FILE`), and `CELL.toml` beside it for each subcell that BLOCK places | `BLOCK.sch` and `BLOCK.sym` in `build/xschem` (or `--sch-dir DIR`), `BLOCK.spice` in `build/netlist` (or `--netlist-dir DIR`) |
 | `bados layout CELL` | `build/sizes/CELL.toml` (or `--sizes FILE`) | `build/gds/CELL.gds` (or `--out FILE`) |
 | `bados pex CELL` | `build/gds/CELL.gds` (or `--gds FILE`), `build/sizes/CELL.toml` for the port order (or `--sizes FILE`) | `build/pex/CELL.spice` (or `--out FILE`) |
