@@ -25,7 +25,7 @@ On a fresh machine with the tools above, you set up, test and build the project 
     make test
     make
 
-`make test` creates the virtual environment `build/venv`, sweeps the lookup tables and fits the mismatch coefficients that the tests read, and runs the unit tests with one line for each test and its seconds. `make` then sizes the charge pump and the calibration amplifier, writes their schematics and netlists and the layouts of the pump and the OTA, extracts the pump, and runs the sign-off. Its last line is the sign-off's verdict, which today is `SIGNOFF OPEN`, with the open items listed in `signoff/pending`. On a machine with two cores, `make test` took 17 minutes from a fresh clone (4 of them for the 25 tables and 2 for the mismatch fits) and `make` 18 minutes after it (`.ci/run` on a clean clone, 2026-12-20). Everything they build goes under `build/`.
+`make test` creates the virtual environment `build/venv`, sweeps the lookup tables and fits the mismatch coefficients that the tests read, and runs the unit tests with one line for each test and its seconds. `make` then sizes the charge pump and the calibration amplifier, writes their schematics and netlists and the layouts of the pump and the OTA, extracts the pump, and runs the sign-off. Its last line is the sign-off's verdict, which today is `SIGNOFF OPEN`, with the open items listed in `signoff/pending`. On a machine with two cores, `make test` took 18 minutes from a fresh clone (4 of them for the 25 tables and 2 for the mismatch fits) and `make` 19 minutes after it (`.ci/run` on a clean clone of commit def6923, 2026-12-20). Everything they build goes under `build/`.
 
 The virtual environment holds the packages of `PACKAGES` and links the package to this tree, as an editable install does, so `build/venv/bin/bados` runs the tree's source from any folder. pip runs again only when `PACKAGES` changes. Set `BASE_PYTHON` to choose the interpreter that the environment is made from (the default is `python3`). Every step runs the environment's Python with `PYTHONPATH` set to the Makefile's folder, so a copy of the tree always runs its own source.
 
@@ -170,7 +170,7 @@ The command holds the netlist to the sizes file. It fails when xschem fails, whe
 
 ## Sign-off
 
-`signoff run signoff/sampler.toml` runs the kit's DRC and LVS, extracts parasitics and runs the benches on the extracted netlists at the corners and samples of `signoff/sampler.limits.toml`. The benches simulate the project's own extraction, `build/pex/chargepump.spice`, which the configuration names as the cell's `extracted` netlist and which the sign-off holds to the schematic and to its own extraction's capacitance. A run takes minutes, so start it in the background. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which names each part that is not built yet.
+`signoff run signoff/sampler.toml` runs the kit's DRC and LVS, extracts parasitics and runs the benches on the extracted netlists at the corners and samples of `signoff/sampler.limits.toml`. The benches simulate the project's own extraction, `build/pex/chargepump.spice`, which the configuration names as the cell's `extracted` netlist and which the sign-off holds to the schematic and to its own extraction's capacitance. calamp has no layout yet (`layout = ""`), so its rows are held on its schematic netlist `build/netlist/calamp.spice` until the layout exists. The OTA `ota` is listed as a drawn cell of its own, for DRC and LVS. A run takes minutes, so start it in the background. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which names each part that is not built yet.
 
 `bados pex` runs Magic with the kit's set-up and the same extraction settings as a plain Magic extraction (all coupling capacitance, no wire resistance), and asks Magic to merge the parallel fingers of each device. Magic writes a merged device as one finger with a multiplier M, which would give all its fingers one mismatch draw, so `bados pex` writes it as one device of the whole width with nf set to the finger count, as the schematic does. Every capacitor is kept. The merge matters for run time. Every finger is a device of its own in Magic's plain netlist. On an earlier layout of the pump that netlist had 516 devices, and ngspice took 324 s of analysis for one pulse train of the cp bench at tt on it, against 27 s on the merged netlist of 66 devices (one run of each on that layout). The present layout has 598 fingers, which `bados pex` merges into 69 devices. The sign-off makes 35 bench runs of three trains each, and 5 more for the fault.
 
