@@ -233,9 +233,9 @@ N 2340 320 2450 320 {lab=vddh}
 C {lab_pin.sym} 2450 320 0 1 {name=l56 lab=vddh}
 T {tail} 2740 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 0 0 0 {name=MPT
-L=2
-W=80
-nf=40
+L=4
+W=144
+nf=72
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -248,9 +248,9 @@ C {lab_pin.sym} 2820 -50 0 1 {name=l59 lab=vddh}
 N 2820 0 2930 0 {lab=vddh}
 C {lab_pin.sym} 2930 0 0 1 {name=l60 lab=vddh}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 160 0 0 {name=MPTR
-L=2
-W=20
-nf=10
+L=4
+W=36
+nf=18
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -263,9 +263,9 @@ C {lab_pin.sym} 2820 110 0 1 {name=l63 lab=vddh}
 N 2820 160 2930 160 {lab=vddh}
 C {lab_pin.sym} 2930 160 0 1 {name=l64 lab=vddh}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 320 0 0 {name=MPTA
-L=2
-W=40
-nf=20
+L=4
+W=72
+nf=36
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -278,9 +278,9 @@ C {lab_pin.sym} 2820 270 0 1 {name=l67 lab=vddh}
 N 2820 320 2930 320 {lab=vddh}
 C {lab_pin.sym} 2930 320 0 1 {name=l68 lab=vddh}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 480 0 0 {name=MPTB
-L=2
-W=40
-nf=20
+L=4
+W=72
+nf=36
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
