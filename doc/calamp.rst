@@ -156,9 +156,9 @@ ss_hot for each held level.
      - 1
      - PMOS cascodes; replica cascode
    * - MPT; MPTR; MPTA, MPTB
-     - 40; 10; 20 each
+     - 72; 18; 36 each
      - 2
-     - 2
+     - 4
      - main tail; its reference diode; sense tails
    * - MPA; MPD
      - 14; 7
@@ -233,14 +233,14 @@ ss_hot for each held level.
 Figures on the schematic
 ------------------------
 
-Run E is ``signoff run signoff/sampler.toml`` of commit 6cafefb on 6 cores,
+Run F is ``signoff run signoff/sampler.toml`` of commit 928181f on 6 cores,
 on 2026-12-20. calamp has no layout yet, so its rows are held on its
 schematic netlist (``build/netlist/calamp.spice``), and each row waits for
 the extracted calamp in ``signoff/pending``. The benches load each control
 output with a thin-oxide nfet_01v8 gate of 40 x 1 um (about 0.25 pF) in
 place of the delay line, and feed ibias from an ideal 10 uA source.
 
-.. list-table:: ota bench (run E)
+.. list-table:: ota bench (run F)
    :header-rows: 1
 
    * - Corner
@@ -250,45 +250,45 @@ place of the delay line, and feed ibias from an ideal 10 uA source.
      - cmfb_pm_deg, switches closed
      - cmfb_pm_deg, switches open
    * - tt
-     - 81.34
+     - 81.30
      - 103.4
      - 20.6
-     - 88.4
-     - 70.6
+     - 87.8
+     - 71.8
    * - ss_hot
-     - 74.40
+     - 74.44
      - 111.2
      - 24.9
-     - 91.0
-     - 73.2
+     - 90.3
+     - 74.4
    * - ff_cold
-     - 83.69
-     - 94.0
+     - 83.60
+     - 93.9
      - 24.4
-     - 85.8
-     - 68.3
+     - 85.5
+     - 69.5
    * - sf
-     - 81.36
-     - 101.8
+     - 81.40
+     - 101.9
      - 19.6
-     - 88.3
-     - 70.7
+     - 87.8
+     - 71.9
    * - fs
-     - 81.29
-     - 105.1
+     - 81.17
+     - 105.0
      - 22.0
-     - 88.4
-     - 70.4
+     - 87.9
+     - 71.7
 
 The limits are 60 dB and 60 degrees. Over 30 mismatch samples at tt the
 offset has a mean of 0.07 mV and a sigma of 0.545 mV, so mean +- 3 sigma
 spans -1.57 mV to +1.70 mV, which misses the 1.5 mV stretch row
-ota_offset_mc, and the DC gain has a mean of 81.2 dB and a sigma of 0.87 dB
-(78.6 dB at mean - 3 sigma). An earlier run of the same circuit as one flat
-cell (run D, commit 6242240) drew other samples and read a sigma of 0.583 mV
-and -1.91 mV to +1.59 mV, with every corner figure equal to run E's.
+ota_offset_mc, and the DC gain has a mean of 81.2 dB and a sigma of 0.83 dB
+(78.7 dB at mean - 3 sigma). An earlier run of the OTA with 2 um tails and
+calamp as one flat cell (run D, commit 6242240) drew other samples and read
+an offset sigma of 0.583 mV (-1.91 mV to +1.59 mV).
 
-.. list-table:: buffer and droop benches (run E)
+.. list-table:: buffer and droop benches (run F)
    :header-rows: 1
 
    * - Corner
@@ -297,24 +297,24 @@ and -1.91 mV to +1.59 mV, with every corner figure equal to run E's.
      - precharge_mv at 0.6, 0.9, 1.2 V
    * - tt
      - 82.9
-     - 2.8e-5, 2.1e-5, 2.7e-5
-     - 1.24, 0.06, 1.23
+     - 2.7e-5, 2.1e-5, 2.7e-5
+     - 1.23, 0.05, 1.22
    * - ss_hot
      - 83.1
      - 0.146, 0.145, 0.146
-     - 1.71, 0.01, 1.70
+     - 1.71, 0.02, 1.71
    * - ff_cold
-     - 82.7
-     - 3.0e-5, 2.1e-5, 2.7e-5
-     - 1.03, 0.10, 1.02
+     - 82.6
+     - 2.8e-5, 2.1e-5, 2.7e-5
+     - 0.99, 0.07, 0.98
    * - sf
      - 82.9
      - 2.7e-5, 2.1e-5, 2.7e-5
-     - 1.12, 0.03, 1.12
+     - 1.13, 0.04, 1.13
    * - fs
      - 82.9
-     - 2.8e-5, 2.1e-5, 2.7e-5
-     - 1.38, 0.10, 1.36
+     - 2.7e-5, 2.1e-5, 2.7e-5
+     - 1.33, 0.06, 1.32
 
 The droop limit is 1 mV, and the design target 0.3 mV at ss_hot. At
 ss_hot the held voltage falls in a straight line, from the junction leakage
@@ -324,12 +324,12 @@ distance of a hold node from vcm at the end of cal_rst, after both started at
 
 Each figure against the sizer's prediction (design/sizes/calamp.toml):
 
-.. list-table:: predictions and run E
+.. list-table:: predictions and run F
    :header-rows: 1
 
    * - Figure
      - Predicted
-     - Run E
+     - Run F
    * - OTA DC gain at tt; least over the corners
      - 81.2 dB; 74.7 dB
      - 81.3 dB; 74.4 dB (ss_hot)
@@ -341,23 +341,23 @@ Each figure against the sizer's prediction (design/sizes/calamp.toml):
      - 20.6 MHz
    * - CMFB margin at tt, closed and open
      - 89.3 and 66.5 deg
-     - 88.4 and 70.6 deg
+     - 87.8 and 71.8 deg
    * - CMFB margin open, least
-     - 64.8 deg
-     - 68.3 deg (ff_cold)
+     - 64.7 deg
+     - 69.5 deg (ff_cold)
    * - offset sigma at tt
      - 0.50 mV (pair 0.38, sinks 0.28, sources 0.17)
-     - 0.545 mV over 30 samples (0.583 mV in run D)
+     - 0.545 mV over 30 samples
    * - buffer margin
      - 80.9 deg at 0.1 pF of load, 84.7 deg at 0.6 pF
-     - 82.7 to 83.1 deg at about 0.25 pF
+     - 82.6 to 83.1 deg at about 0.25 pF
    * - droop at ss_hot
      - 0.166 mV (8.3 pA on 5 pF)
      - 0.146 mV
 
 The tool's OTA margin is about 10 degrees high, because its model of the
 loop has the fold pole and the switch zero but none of the smaller poles, and
-its open-state CMFB margin about 4 degrees low. The CMFB figure of the bench
+its open-state CMFB margin about 5 degrees low. The CMFB figure of the bench
 is itself read as T = H/(1 - H) from the response of the output common mode
 to vcm, because that loop closes inside the cell where no bench can break it.
 In a scratch run at tt with a copy of the netlist whose sense gates were
@@ -372,19 +372,21 @@ Known weak points
 
 - The offset misses the 1.5 mV stretch row. The sizing holds the whole
   offset to the 2 mV budget, and the samples read the whole sigma 9 %
-  (run E) and 16 % (run D) above the tool's, where 30 samples give a sigma
+  (run F) and 16 % (run D) above the tool's, where 30 samples give a sigma
   to about 13 %.
   About 1.3 times the area of each group would be needed for 1.5 mV, and
   each input already carries 2.9 pF of gate.
 - lambda is 0.031 at the smallest delay-line slope (20 ps/V) and 0.67 at the
   largest (430 ps/V), so it cannot also stay under 0.3 there (design review
   R9). The loop bench must show where the loop settles.
-- The CMFB sense pairs stop sensing an output that moves about 0.4 V from
-  vcm. With one control at 0.6 V the other then settles at up to 1.32 V
-  (ff_cold), and the output common mode at up to 0.96 V. A trial with sense
-  devices at gm/ID 3.5 and L 2 um (not kept) lowered that to 1.26 V, but
-  raised the common-mode error with equal outputs at ff_cold from 14 mV to
-  19 mV.
+- The output common mode moves with the differential output. With one
+  control held at 0.6 V the other settles at up to 1.25 V (ff_cold), above
+  the 1.2 V end of the hold range, and with both near 0.9 V the common mode
+  sits up to 9 mV high (ff_cold). Tails of 4 um in place of 2 um brought the
+  first from 1.32 V down (run D against run F). Trials in scratch runs, not
+  kept: sense devices at gm/ID 3.5 and L 2 um with 2 um tails gave 1.26 V
+  but 19 mV of static error, and sense devices at L 2 um with 4 um tails
+  gave 1.248 V.
 - The gain is least at ss_hot (74.4 dB), where the fold node sits highest.
 - The benches probe otap, otam, holdp and holdm, so the calamp layout must
   label these nets in its top cell.

@@ -59,7 +59,7 @@ Findings of the first review
        common mode before the first calibration.
      - The droop bench starts the hold nodes at 0.4 V and 1.6 V, pulses
        cal_rst from low and prints precharge_mv at its end: at most 1.71 mV
-       from vcm at every corner on the schematic (run E of :doc:`calamp`).
+       from vcm at every corner on the schematic (run F of :doc:`calamp`).
        The loop bench, not built yet, must show it again.
    * - R5
      - The amplifier output sees 5 pF with the switches closed and about
@@ -69,8 +69,8 @@ Findings of the first review
      - A fixed capacitor C_o on each output ahead of the switch, the CMFB
        compensated on its own through small devices.
      - cmfb_phase_margin at calibrate = 0 and 1 at every corner on the
-       schematic, least 68.3 degrees open and 85.8 closed (run E of
-       :doc:`calamp`), against the sizer's estimate of 64.8 and 88.4 degrees
+       schematic, least 69.5 degrees open and 85.5 closed (run F of
+       :doc:`calamp`), against the sizer's estimate of 64.7 and 88.4 degrees
        and a loop broken at the sense gates (68.75 degrees open at tt). The
        row on the extracted calamp waits for its layout.
    * - R6
@@ -127,7 +127,7 @@ Findings of the first review
      - The ota_offset_mc stretch row over 30 samples at tt: sigma 0.545 mV
        against the sizer's 0.50 mV (pair 0.38, sinks 0.28, sources 0.17), so
        3 sigma is 1.64 mV within the 2 mV budget, and mean + 3 sigma is
-       1.70 mV, which misses the 1.5 mV stretch row (run E of :doc:`calamp`).
+       1.70 mV, which misses the 1.5 mV stretch row (run F of :doc:`calamp`).
        ``bados compare`` is not written yet.
 
 Findings on the built charge pump
