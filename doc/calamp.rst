@@ -5,16 +5,17 @@ Calibration amplifier
 delay-line control voltages. It places the OTA (``ota``), a T-switch
 (``tswitch``) and a hold buffer (``holdbuffer``) per side, and a level shifter
 (``levelshift``) for each logic input, and holds the hold capacitors, the
-bias, the reset switches and the VDDH gates itself. It runs on VDDH (3.3 V) with nfet_g5v0d10v5 and
-pfet_g5v0d10v5 devices, apart from one thin-oxide inverter per logic input.
+bias, the reset switches and the VDDH gates itself. It runs on VDDH (3.3 V)
+with nfet_g5v0d10v5 and pfet_g5v0d10v5 devices, apart from one thin-oxide
+inverter per logic input.
 
 The amplifier ``ota`` is a fully differential folded cascode. A PMOS input
 pair in its own n-well (body on the tail node) folds into NMOS sinks, and
 NMOS and PMOS cascodes under PMOS sources carry the folded current to outp and
-outm. Sinks, sources and the main tail are mirrors of wide-swing replicas at a
-quarter of their fingers, and every reference current is a whole number of
-fingers of one NMOS diode on the ibias pin, so the OTA has a single bias
-input. Each output carries a fixed MIM capacitor C_o.
+outm. Sinks and sources mirror wide-swing replicas, and the main tail a
+diode, each at a quarter of its group's fingers. Every reference current is
+a whole number of fingers of one NMOS diode on the ibias pin, so the OTA has
+a single bias input. Each output carries a fixed MIM capacitor C_o.
 
 The common-mode feedback acts on the tail. The main tail is a fixed mirror,
 and an auxiliary tail is driven by the CMFB. Two small PMOS sense pairs
@@ -109,8 +110,8 @@ predictions. The OTA is sized offset first, in this order.
    and the loop is sized again with that C_o until both settle.
 6. Bias. Every reference is a whole number of fingers of the ibias diode
    (1.25 uA each), and each replica has a quarter of its group's fingers, so
-   the main tail, the sources and the sinks carry exactly the pair current,
-   the pair current and twice the pair current.
+   the main tail, the sources and the sinks carry the pair current, the pair
+   current and twice the pair current.
 
 The T-switch, hold capacitor and buffer are set in the specification from
 the hold-path study and checked by the tool. The reset switches and the hold
