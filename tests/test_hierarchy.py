@@ -1,6 +1,5 @@
 """Subcell instances"""
 
-import argparse
 import re
 import shutil
 from pathlib import Path
@@ -9,6 +8,7 @@ import pytest
 
 from bados import sizes, xschem
 from bados.errors import BadosError
+from test_xschem import netlist_lines, run_schematic as run_block
 
 CASES = Path(__file__).parent / "cases" / "xschem_hierarchy"
 STAGE = CASES / "stage.toml"
@@ -18,22 +18,7 @@ INVERTER_PORTS = ["vss", "out", "vdd", "in"]
 
 
 def run_schematic(sizes_path, folder, block="stage"):
-    parser = argparse.ArgumentParser()
-    xschem.add_parser(parser.add_subparsers())
-    args = parser.parse_args(["schematic", block, "--sizes", str(sizes_path),
-                              "--sch-dir", str(folder / "sch"), "--netlist-dir", str(folder / "netlist")])
-    args.func(args)
-    return folder / "netlist" / f"{block}.spice"
-
-
-def netlist_lines(path):
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+"):
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
+    return run_block(sizes_path, folder, block)
 
 
 def subckt_bodies(path):

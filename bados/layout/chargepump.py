@@ -84,12 +84,7 @@ def choose_rows(groups, ports, symmetry):
     group its lowest no wider than a side width, and every core group its lowest no wider than
     a core width; each such set of widths that the options have is tried.
     """
-    sizes = {}
-    for group in groups:
-        for key, option in group.options.items():
-            group.rows = option
-            placement.build_group(group)
-            sizes[id(group), key] = (group.width, group.height)
+    sizes = placement.option_sizes(groups)
 
     def lowest(group, limit):
         keys = list(group.options)

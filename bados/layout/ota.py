@@ -76,12 +76,7 @@ def choose_rows(groups, beside):
 
     Each width limit that an option has is tried, and every group takes its fewest rows within it.
     """
-    sizes = {}
-    for group in groups:
-        for key, rows in group.options.items():
-            group.rows = rows
-            placement.build_group(group)
-            sizes[id(group), key] = (group.width, group.height)
+    sizes = placement.option_sizes(groups)
 
     def pick(group, limit):
         fitting = [key for key in group.options if sizes[id(group), key][0] <= limit]

@@ -818,6 +818,17 @@ def stack_rows(group):
     group.height = tech.snap_up(rung + tech.TAP_HEIGHT, TRACK_PITCH)
 
 
+def option_sizes(groups):
+    """Width and height of every group in each of its row options, by (id(group), option)"""
+    sizes = {}
+    for group in groups:
+        for key, rows in group.options.items():
+            group.rows = rows
+            build_group(group)
+            sizes[id(group), key] = (group.width, group.height)
+    return sizes
+
+
 def build_group(group):
     """Place the rows inside the ring; collect the met1 extensions and the tracks of the group"""
     mos = mos_class(group.model)
