@@ -230,17 +230,7 @@ def build(sizes):
     design = laygo2.object.database.Design(name=sizes.name, libname="bados")
 
     # guard rings and finger rows
-    for index, group in enumerate(groups):
-        ring = library[tech.mos_class(group.model).tap + "_ring"].generate(
-            name=f"ring{index}", params={"width": group.width, "height": group.height, "rungs": group.rungs})
-        design.place(ring, grid, [group.x // tech.GRID, group.y // tech.GRID])
-        for row_index, row in enumerate(group.rows):
-            inst = library[group.model + "_row"].generate(name=f"row{index}_{row_index}",
-                                                         params=row.params(group.rail, group.model))
-            design.place(inst, grid, [(group.x + row.x) // tech.GRID, (group.y + row.y) // tech.GRID])
-        for count, (x0, y0, x1, y1) in enumerate(group.extensions):
-            design.append(Rect(xy=np.array([[group.x + x0, group.y + y0], [group.x + x1, group.y + y1]]),
-                               layer=["met1", "drawing"], name=f"ext{index}_{count}"))
+    placement.draw_groups(design, library, grid, groups)
     for count, (x0, y0, x1, y1) in enumerate(nwell_bridges(groups)):
         design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=["nwell", "drawing"], name=f"nwell{count}"))
 

@@ -214,18 +214,7 @@ def build(sizes):
     design = laygo2.object.database.Design(name=sizes.name, libname="bados")
 
     # guard rings and finger rows
-    for index, group in enumerate(groups):
-        mos = placement.mos_class(group.model)
-        suffix = "_hv_ring" if placement.is_thick(mos) else "_ring"
-        ring = library[mos.tap + suffix].generate(
-            name=f"ring{index}", params={"width": group.width, "height": group.height, "rungs": group.rungs})
-        design.place(ring, grid, [group.x // tech.GRID, group.y // tech.GRID])
-        for row_index, row in enumerate(group.rows):
-            inst = library[group.model + "_row"].generate(name=f"row{index}_{row_index}",
-                                                         params=row.params(group.rail, group.model))
-            design.place(inst, grid, [(group.x + row.x) // tech.GRID, (group.y + row.y) // tech.GRID])
-        for count, (x0, y0, x1, y1) in enumerate(group.extensions):
-            rect(design, "met1", group.x + x0, group.y + y0, group.x + x1, group.y + y1, f"ext{index}_{count}")
+    placement.draw_groups(design, library, grid, groups)
 
     # tracks and the bus right of the groups
     routing = route.plan_routing(groups, sizes.ports, 0, 0, symmetry)

@@ -2,6 +2,9 @@
 
 from dataclasses import dataclass, field, replace
 
+import numpy as np
+from laygo2.object.physical import Rect
+
 from bados.errors import BadosError
 from bados.layout import tech, templates, thick
 from bados.layout.mirror import Mirror
@@ -827,6 +830,23 @@ def option_sizes(groups):
             build_group(group)
             sizes[id(group), key] = (group.width, group.height)
     return sizes
+
+
+def draw_groups(design, library, grid, groups):
+    """Place the guard ring, the finger rows and the met1 extensions of every built group"""
+    for index, group in enumerate(groups):
+        mos = mos_class(group.model)
+        suffix = "_hv_ring" if is_thick(mos) else "_ring"
+        ring = library[mos.tap + suffix].generate(
+            name=f"ring{index}", params={"width": group.width, "height": group.height, "rungs": group.rungs})
+        design.place(ring, grid, [group.x // tech.GRID, group.y // tech.GRID])
+        for row_index, row in enumerate(group.rows):
+            inst = library[group.model + "_row"].generate(name=f"row{index}_{row_index}",
+                                                         params=row.params(group.rail, group.model))
+            design.place(inst, grid, [(group.x + row.x) // tech.GRID, (group.y + row.y) // tech.GRID])
+        for count, (x0, y0, x1, y1) in enumerate(group.extensions):
+            design.append(Rect(xy=np.array([[group.x + x0, group.y + y0], [group.x + x1, group.y + y1]]),
+                               layer=["met1", "drawing"], name=f"ext{index}_{count}"))
 
 
 def build_group(group):

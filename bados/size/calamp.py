@@ -383,6 +383,8 @@ class Sizer:
             return Device(name, model, d, g, s, b, float(finger), float(length), int(count), group, role)
 
         bl = bias["length"]
+        # the sink replica's cascode runs at the density of the branch cascodes
+        replica_cascode = max(1, round(ncount * o["i_sink"] / divisor / o["i_branch"]))
         devices = [
             mos("MP1", PMOS, "fm", "inp", "tail", "tail", pf, pair_length, pair_count, "pair", "input, inp"),
             mos("MP2", PMOS, "fp", "inm", "tail", "tail", pf, pair_length, pair_count, "pair", "input, inm"),
@@ -392,7 +394,7 @@ class Sizer:
                 "wide-swing sink replica"),
             mos("MC1", NMOS, "outp", "vbnc", "fp", "vss", cf, cas_length, ncount, "ncascode", "NMOS cascode, outp"),
             mos("MC2", NMOS, "outm", "vbnc", "fm", "vss", cf, cas_length, ncount, "ncascode", "NMOS cascode, outm"),
-            mos("MCR", NMOS, "vbn", "vbnc", "xr", "vss", cf, cas_length, max(1, round(ncount * o["i_sink"] / divisor / o["i_branch"])), "ncascode",
+            mos("MCR", NMOS, "vbn", "vbnc", "xr", "vss", cf, cas_length, replica_cascode, "ncascode",
                 "cascode of the sink replica"),
             mos("MS1", PMOS, "sp", "vbp", "vddh", "vddh", ff, source_length, source_count, "source", "source of outp"),
             mos("MS2", PMOS, "sm", "vbp", "vddh", "vddh", ff, source_length, source_count, "source", "source of outm"),
