@@ -178,11 +178,12 @@ def test_table_step_runs_on_tables_newer_than_sources(tmp_path):
 
 @pytest.mark.parametrize("jobs", ["-j1", "-j4"])
 def test_untouched_tables_rebuild_nothing(tmp_path, jobs):
+    # the table and fit steps do not depend on each other, so with -j4 either may log first
     tree = built_tree(tmp_path)
-    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "pelgrom"]
+    assert sorted(stub_run(tree, jobs, "views", "pelgrom")) == ["lut", "pelgrom"]
     touch(tree, "bados/xschem.py")
-    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "pelgrom", *SCHEMATIC_STEPS]
-    assert stub_run(tree, jobs, "views", "pelgrom") == ["lut", "pelgrom"]
+    assert sorted(stub_run(tree, jobs, "views", "pelgrom")) == sorted(["lut", "pelgrom", *SCHEMATIC_STEPS])
+    assert sorted(stub_run(tree, jobs, "views", "pelgrom")) == ["lut", "pelgrom"]
 
 
 def test_changed_pins_reinstall(tmp_path):
