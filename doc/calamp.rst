@@ -281,13 +281,15 @@ place of the delay line, and feed ibias from an ideal 10 uA source.
      - 87.9
      - 71.7
 
-The limits are 60 dB and 60 degrees. Over 30 mismatch samples at tt the
-offset has a mean of 0.07 mV and a sigma of 0.545 mV, so mean +- 3 sigma
-spans -1.57 mV to +1.70 mV, which misses the 1.5 mV stretch row
-ota_offset_mc, and the DC gain has a mean of 81.2 dB and a sigma of 0.83 dB
-(78.7 dB at mean - 3 sigma). An earlier run of the OTA with 2 um tails and
-calamp as one flat cell (run D, commit 6242240) drew other samples and read
-an offset sigma of 0.583 mV (-1.91 mV to +1.59 mV).
+The limits are 60 dB and 60 degrees. The bench reads dc_gain_db with both
+outputs at 0.9 V, the middle of the hold range, so these figures do not show
+the gain at its ends. Over 30 mismatch samples at tt the offset has a mean of
+0.07 mV and a sigma of 0.545 mV, so mean +- 3 sigma spans -1.57 mV to
++1.70 mV, which misses the 1.5 mV stretch row ota_offset_mc, and the DC gain
+has a mean of 81.2 dB and a sigma of 0.83 dB (78.7 dB at mean - 3 sigma).
+An earlier run of the OTA with 2 um tails and calamp as one flat cell (run D,
+commit 6242240) drew other samples and read an offset sigma of 0.583 mV
+(-1.91 mV to +1.59 mV).
 
 .. list-table:: buffer and droop benches (run F)
    :header-rows: 1
@@ -388,7 +390,8 @@ Known weak points
   kept: sense devices at gm/ID 3.5 and L 2 um with 2 um tails gave 1.26 V
   but 19 mV of static error, and sense devices at L 2 um with 4 um tails
   gave 1.248 V.
-- The gain is least at ss_hot (74.4 dB), where the fold node sits highest.
+- The gain is least at ss_hot, where the fold node sits highest, and there it
+  falls below the 60 dB row with one control output at 0.6 or 1.2 V.
 - The benches probe otap, otam, holdp and holdm, so the calamp layout must
   label these nets in its top cell.
 - The thick-oxide models have no gate current, so the buffer's share of the

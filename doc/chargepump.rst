@@ -47,10 +47,13 @@ Ports
    * - up, upb
      - in
      - UP pulse and its complement: source into outp, sink from outm; each
-       drives two inverters (about 40 fF)
+       drives two inverters, 64 um of NMOS and 112 um of PMOS gate at
+       L 0.15 um
    * - dn, dnb
      - in
-     - DN pulse and its complement: source into outm, sink from outp
+     - DN pulse and its complement: source into outm, sink from outp; each
+       drives two inverters, 64 um of NMOS and 112 um of PMOS gate at
+       L 0.15 um
    * - outp, outm
      - out
      - pump outputs, held by the active capacitor within VDD/2 +- 0.2 V
@@ -356,8 +359,8 @@ input's trunk runs in the bus on one side and beside the axis on the other.
 Limits of this characterisation
 -------------------------------
 
-The pulse bench drives the pump from ideal 40 ps ramps; the phase detector's
-own edges and their load of about 40 fF per input come with the front end.
+The pulse bench drives the pump from ideal 40 ps ramps. The phase detector's
+own edges, into that gate load, come with the front end.
 The reference in the bench is a sink that loses its current near ground, as a
 transistor does, and the start-up of the bias is shown by a supply ramp on the
 schematic netlist at tt, ss and ff (``tests/test_chargepump_prediction.py``),

@@ -43,8 +43,9 @@ Cells
    * - calamp
      - folded-cascode OTA with CMFB, T-switches, hold capacitors, hold
        buffers and level shifters on the 3.3 V supply
-     - sized and held to its rows on the schematic, its OTA drawn; see
-       :doc:`calamp`
+     - sized and held to its rows on its schematic, except the OTA DC
+       gain, which fails at ss_hot at the ends of the hold range; its OTA
+       drawn; see :doc:`calamp`
 
 Rules for the parts not built yet
 ---------------------------------

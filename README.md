@@ -1,6 +1,6 @@
 # BADOS
 
-BADOS is a gm/ID sizing tool for analog blocks in the SkyWater SKY130 process. It sweeps the kit's device models into lookup tables, fits Pelgrom mismatch coefficients, sizes a block from its specification, and writes the block's xschem schematic, its netlist and its layout. The blocks in this repository are the delay-sampling front end of a full-duplex receiver and its calibration amplifier, which together form one calibration loop called the sampler. The charge pump `chargepump` has been through the whole flow. The calibration amplifier `calamp` is sized and held to its rows on its schematic, and its OTA `ota` is drawn.
+BADOS is a gm/ID sizing tool for analog blocks in the SkyWater SKY130 process. It sweeps the kit's device models into lookup tables, fits Pelgrom mismatch coefficients, sizes a block from its specification, and writes the block's xschem schematic, its netlist and its layout. The blocks in this repository are the delay-sampling front end of a full-duplex receiver and its calibration amplifier, which together form one calibration loop called the sampler. The charge pump `chargepump` has been through the whole flow. The calibration amplifier `calamp` is sized and held to its rows on its schematic, except the OTA DC gain, which fails at ss_hot at the ends of the hold range. Its OTA `ota` is drawn.
 
 ## What you need
 
